@@ -1,0 +1,57 @@
+* GAUQ ddcc_loop bench: phase margin and bandwidth of the replica loop
+* ----------------------------------------------------------------------------
+* ddcc_loop.sp  Replica-loop gain of one conveyor biased for one code
+* ----------------------------------------------------------------------------
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* The conveyor sits as ddcc4 of the integrator: its X drives a matched
+* conveyor held at VREF, and Y1 = Y2 = VREF. The signal enters at Y3, whose
+* pair also carries the feedback from YF. With both inputs of one pair, the
+* transfer H = YF/Y3 is T/(1 + T), so the loop gain is T = H/(1 - H).
+.param code = 16
+
+* ---- Supplies and bias ------------------------------------------------------
+vsup    vsup   0      {vdd}
+rsup    vsup   vdd    2
+vio     vio    0      {vdd}
+ven     enr    0      {vdd}
+xben    en     enr    vio    0      sg13g2_buf_1
+vc4     c4r    0      {vdd*(floor(code/16) - 2*floor(code/32))}
+vc3     c3r    0      {vdd*(floor(code/8)  - 2*floor(code/16))}
+vc2     c2r    0      {vdd*(floor(code/4)  - 2*floor(code/8))}
+vc1     c1r    0      {vdd*(floor(code/2)  - 2*floor(code/4))}
+vc0     c0r    0      {vdd*(code           - 2*floor(code/2))}
+xb4     c4     c4r    vio    0      sg13g2_buf_1
+xb3     c3     c3r    vio    0      sg13g2_buf_1
+xb2     c2     c2r    vio    0      sg13g2_buf_1
+xb1     c1     c1r    vio    0      sg13g2_buf_1
+xb0     c0     c0r    vio    0      sg13g2_buf_1
+xiref   en nref vdd 0 iref
+xtdac   en c4 c3 c2 c1 c0 nref vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4
++       cb0 cb1 cb2 cb3 cb4 vref vbc vdd 0 tdac
+
+* ---- Conveyor and its load --------------------------------------------------
+* Y3 follows VREF at DC through 10 kOhm and takes the AC signal.
+vac     yac    vref   dc 0 ac 1
+ry3     yac    y3     10k
+xdut    vref   vref   y3     x      vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
+xload   vref   vref   vref   x      vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
+xwx     x      0      cparasitic c=5f
+
+.control
+set num_threads=1
+option rshunt=1e12
+ac dec 40 100k 5g
+let h = v(xdut.yf)/v(y3)
+let loop = h/(1 - h)
+let loopmag = abs(loop)
+let loopdeg = 180/pi*cph(loop)
+meas ac fu when loopmag=1 fall=1
+meas ac phase_at_fu find loopdeg when loopmag=1 fall=1
+let phase_margin_deg = 180 + phase_at_fu
+let fu_mhz = fu/1e6
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "fu_mhz = $&fu_mhz"
+.endc
+.end

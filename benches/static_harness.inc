@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* static_harness.inc  Supplies, drivers, loads and kick around gauq
+* ----------------------------------------------------------------------------
+
+* ---- Supplies ---------------------------------------------------------------
+* The macro's supply comes through 2 Ohm. Drivers and loads have their own.
+vsup    vsup   0      {vdd}
+rsup    vsup   vdd    2
+cdec    vdd    0      200p
+vio     vio    0      {vdd}
+
+* ---- EN and CODE through standard cells --------------------------------------
+ven     enr    0      {vdd}
+xben    en     enr    vio    0      sg13g2_buf_1
+vc4     c4r    0      {vdd*(floor(code/16) - 2*floor(code/32))}
+vc3     c3r    0      {vdd*(floor(code/8)  - 2*floor(code/16))}
+vc2     c2r    0      {vdd*(floor(code/4)  - 2*floor(code/8))}
+vc1     c1r    0      {vdd*(floor(code/2)  - 2*floor(code/4))}
+vc0     c0r    0      {vdd*(code           - 2*floor(code/2))}
+xb4     c4     c4r    vio    0      sg13g2_buf_1
+xb3     c3     c3r    vio    0      sg13g2_buf_1
+xb2     c2     c2r    vio    0      sg13g2_buf_1
+xb1     c1     c1r    vio    0      sg13g2_buf_1
+xb0     c0     c0r    vio    0      sg13g2_buf_1
+
+* ---- Macro and phase loads ----------------------------------------------------
+xdut    vdd 0 en c4 c3 c2 c1 c0 ph0 ph90 ph180 ph270 gauq
+xl0     l0     ph0    vio    0      sg13g2_inv_1
+xl90    l90    ph90   vio    0      sg13g2_inv_1
+xl180   l180   ph180  vio    0      sg13g2_inv_1
+xl270   l270   ph270  vio    0      sg13g2_inv_1
+xw0     ph0    0      cparasitic c=20f
+xw90    ph90   0      cparasitic c=20f
+xw180   ph180  0      cparasitic c=20f
+xw270   ph270  0      cparasitic c=20f
+
+* ---- Operating point ------------------------------------------------------
+* At DC each squarer input equals its own mean, so the latch has three
+* solutions. The nodeset picks one state and the operating point converges.
+.nodeset v(ph0)=0 v(ph180)={vdd} v(ph90)=0 v(ph270)={vdd}
+
+* ---- Kick -------------------------------------------------------------------
+* 60 fC into C2 moves I by about 80 mV, near the final amplitude.
+ikick   0      xdut.i pulse(0 1u 20n 2n 2n 56n 1)
+

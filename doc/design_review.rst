@@ -1,0 +1,140 @@
+=============================
+GAUQ Design Review Findings
+=============================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed against the specification before any
+circuit was designed, by hand calculation and without simulation. The plan was
+then fixed. Each finding below gives the failing case, its severity, the fix
+and the test or run that covers it. A second review of the plan added the
+cases of the test logic (T1, T2), and the first circuit added R12.
+
+2 Findings
+==========
+
+The table lists every finding. "Present" means the covering bench or row is
+in signoff/gauq.toml and runs in CI. "To come" means the covering part is not
+built yet and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single class-A follower as the integrator's R rectifies, so the means
+       of I and Q sit A/8 to A/3 above VREF, and squarers at VREF give
+       spacings of 90 +/- 14 to 40 degrees.
+     - serious
+     - Integrator R made of two matched X terminals (ddcc4, ddcc5). Each
+       squarer switches at the mean of its own input.
+     - osc spacing_deg and duty_pct at every code and corner, and
+       spacing_mismatch (present)
+   * - R2
+     - With a single-follower integrator the even harmonics of I reach
+       -16 dBc at an excess gain of 1.05.
+     - serious
+     - Symmetric R in both sections, excess gain budgeted at 1.08 to 1.15.
+     - spectrum at tt (locked row harmonics) and at ss_cold and ff_hot
+       (row harmonics_corners) (present)
+   * - R3
+     - The conveyor's G node is a drain of the input pairs, which leave
+       triode at every Q minimum at ss_cold and ff_hot.
+     - serious
+     - Pairs folded into a cascoded mirror load, Vth = signal wired as
+       Y1 = Y2 = Y3.
+     - ddcc_loop at codes 0 and 31 at every corner, the ddcc_dc sweep over
+       VREF +/- 100 mV with rows ddcc_fold_margin, ddcc_mirror_margin,
+       ddcc_g_headroom, ddcc_x_window, ddcc_follower_window and
+       ddcc_tracking, and osc at ss_cold (present)
+   * - R4
+     - Fixed follower sizes make the amplitude grow with the inversion level
+       from 80 mV at code 0 to 160 to 200 mV at code 31.
+     - serious
+     - Follower and sink slices switched by the code, so the inversion level
+       is the same at every code (see R12 for how the followers are
+       switched).
+     - osc amp_i_mv at every code, rows amplitude_tt and amplitude_ff_hot
+       (present); the ss_cold window is to come
+   * - R5
+     - rppd, cmim and temperature move f by up to +21.8 %, so code 0 at
+       ff_hot leaves 2.7 % against 3.0 MHz.
+     - serious
+     - f(0) near 2.0 MHz and f(31) near 7.8 MHz at tt, constant-gm bias at
+       the followers' inversion level.
+     - tune_low and tune_high at every corner (present)
+   * - R6
+     - ddcc4's lag plus the integrator's loss exceed 3 degrees of quadrature
+       error.
+     - serious
+     - Signed budget of lag minus loss. The lag is cancelled by a lead zero
+       (rppd in series with C2), and ddcc_loop prints f_u.
+     - quadrature at every code and corner, ddcc_loop fu_mhz (present)
+   * - R7
+     - Under mismatch a nominal error of 2 degrees, 0.5 ns of squarer skew
+       and 1.5 mV of offset leave the 60 spacing draws of 30 samples almost
+       sure to fail.
+     - serious
+     - Nominal error + skew + 3.3 sigma within 5 degrees: skew at most
+       0.2 ns and offset sigma at most 0.9 mV per squarer. Mean-referenced
+       squarers remove the DC offsets of the conveyors and Z mirrors.
+     - spacing_mismatch, 30 samples at tt, code 16 (present)
+   * - R8
+     - A model built on small-signal tau1 with a hard current limit runs 4
+       to 8 % fast.
+     - serious
+     - The model takes each follower pair's current from a DC sweep at the
+       corner and code.
+     - model_agreement at codes 0, 16 and 31 (to come)
+   * - R9
+     - The test logic passes with PH90 stuck, passes a dead oscillator with
+       lim_lo = 0, and a wrapping count can land inside the limits.
+     - moderate
+     - PH90 checked on both PH0 edges, each kind of check must have run,
+       count at least max(lim_lo, 1), saturating count.
+     - logic bench cases (to come)
+   * - R10
+     - 96 quadrature runs, 30 samples and the start-up runs at 1 to 2
+       minutes each exceed the 30-minute CI aim.
+     - moderate
+     - osc kicked near its final amplitude, about 12 measured cycles, time
+       step tied to the period, reltol = 1e-3.
+     - CI wall time and the slowest benches in the README (present)
+   * - R11
+     - Feeding ddcc4 from the fixed bias line may not move the frequency, so
+       the model fault would not be caught.
+     - moderate
+     - The model fault is any top-level slip that moves the transistors'
+       frequency by more than 3 % while the loop runs.
+     - the model [[fault]] entry (to come)
+   * - R12
+     - Gate-switched follower slices change the load on G from 55 to 86
+       units over the code, so the replica loop's delay and the loop's
+       excess gain change with the code. At tt the amplitude of I rose from
+       61 mV (code 0) to 133 mV (code 31).
+     - serious
+     - Follower slices are enabled at their drains and every gate stays on
+       G, so the delay is the same at every code. A series rppd with C1
+       cancels the all-pass section's delay in the excess gain.
+     - rows amplitude_tt and amplitude_ff_hot, quadrature (present)
+   * - T1
+     - A repeated production test can return the previous result: with PH0
+       stopped, stale counts and check flags survive a new test_en pulse.
+     - serious
+     - test_en low clears every result and all PH0-clocked state
+       asynchronously, and its rise starts a new run.
+     - logic bench case: a passing run followed by one with PH0 stopped
+       (to come)
+   * - T2
+     - A saturated edge count passes when lim_hi is 4095, so a part 50 %
+       fast passes.
+     - serious
+     - A sticky overflow flag, set by an edge at count 4095, forces pass
+       low.
+     - logic bench case with lim_hi = 4095 (to come)

@@ -1,0 +1,68 @@
+# GAUQ
+
+GAUQ is a four-phase clock macro for an interleaved buck controller. A current-tuned quadrature oscillator, made of a first-order all-pass section and an integrator built from differential difference current conveyors (DDCCs), gives analog I and Q. Two continuous-time comparators square them into the phases PH0, PH90, PH180 and PH270. A static 5-bit code sets the frequency between 3 and 6 MHz. The macro is built from IHP SG13G2 sg13_lv devices for 1.08 to 1.32 V and -40 to 105 C. Its main figure is power.
+
+```
+              EN  CODE[4:0]
+               |     |
+        +------v-----v------+   VBP VBCP VBN VBCN, TB T0..T4, CB0..CB4, VREF, VBC
+        |  iref  ->  tdac   |-----------------------------------------------+
+        +-------------------+                                               |
+                                                                            |
+  I  +----------------------- allpass ------------------------+  Q          |
+ +-->| ddcc2 (Vth = I)   X2 --+-- X3   ddcc3 (Vth = VC)       |-----+       |
+ |   |   Z2 --> C1 + R1z at VC (cap_cmim, rppd)               |     |       |
+ |   | ddcc1 (Vth = 2 VC - I, X1 = Q) ----------------------->|     |       |
+ |   +--------------------------------------------------------+     |       |
+ |   +---------------------- integrator ----------------------+     |       |
+ +---| ddcc4 (Vth = Q)   X4 --+-- X5   ddcc5 (Vth = VREF)     |<----+       |
+     |   Z5 --> C2 + Rz at I (cap_cmim, rppd)                 |             |
+     +--------------------------------------------------------+             |
+  I --> squarer --> PH0, PH180        Q --> squarer --> PH90, PH270
+```
+
+The design is described in doc/datasheet.rst. The findings of the design review and the tests that cover them are in doc/design_review.rst, and each design failure met so far is in a short note in doc/notes/.
+
+## Results
+
+All figures below come from the schematic (transistors with junction areas and estimated wire loads), simulated with ngspice by `signoff run signoff/gauq.toml` in the run named in the table. No block is drawn yet, so no figure comes from an extracted layout. The model and the test logic are not built yet.
+
+RESULTS_TABLE
+
+The whole list of figures, for every code and corner, is written by each run to build/signoff/gauq/spec/table.md. What is not met stands in signoff/pending, which CI prints.
+
+## Tools
+
+The project needs these tools, which the `chip` machines of this workplace carry:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off command. It runs every bench at every corner and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. |
+| ngspice 45 | Circuit simulation, with the kit's OSDI models |
+| IHP SG13G2 PDK in `$PDK_ROOT` | Models, standard cells |
+| Python 3 with numpy and pytest | Waveform measurements and their tests (installed by `make setup`) |
+
+## Use
+
+Two commands do all the set-up on a fresh machine and run from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make osc` | Runs the macro at typical, code 16, and prints its frequency, the four phase spacings, the quadrature error and the supply power |
+| `make test` | Runs the measurement tests, then `signoff run signoff/gauq.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
+
+One bench at one corner can be run while designing with `signoff sim signoff/gauq.toml BENCH --corner tt --samples 0 --at code=16`.
+
+## CI time
+
+CI_TIME
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| cells/ | One hand-written subcircuit a block: ddcc, allpass, iref, tdac, squarer, gauq |
+| benches/ | ngspice decks (osc, startup, spectrum, ddcc_loop, ddcc_dc, bias_start) and the waveform measurements in benches/measure/ |
+| signoff/ | gauq.toml, the locked limits gauq.limits.toml (an unchanged copy) and the open list pending |
+| tests/ | Tests of the measurements, the planted faults (tests/faults/) and the sign-off script |
+| doc/ | Datasheet, design review table and design notes |
