@@ -35,11 +35,16 @@ xw180   ph180  0      cparasitic c=20f
 xw270   ph270  0      cparasitic c=20f
 
 * ---- Operating point ------------------------------------------------------
-* At DC each squarer input equals its own mean, so the latch has three
-* solutions. The nodeset picks one state and the operating point converges.
-.nodeset v(ph0)=0 v(ph180)={vdd} v(ph90)=0 v(ph270)={vdd}
+* At DC each squarer input equals its own mean, so the squarer's latch and
+* hysteresis loop have three solutions, and Newton often found none. The
+* latch and output nodes of both squarers are held during the operating point
+* in the state with PH0 and PH90 low, and released at the start.
+.ic v(xdut.xsqi.ca)=0.56 v(xdut.xsqi.cb)=0.43 v(xdut.xsqi.od)=0.56 v(xdut.xsqi.on)={vdd}
++   v(xdut.xsqi.p1)=0 v(xdut.xsqi.p2)={vdd}
+.ic v(xdut.xsqq.ca)=0.56 v(xdut.xsqq.cb)=0.43 v(xdut.xsqq.od)=0.56 v(xdut.xsqq.on)={vdd}
++   v(xdut.xsqq.p1)=0 v(xdut.xsqq.p2)={vdd}
 
 * ---- Kick -------------------------------------------------------------------
-* 60 fC into C2 moves I by about 80 mV, near the final amplitude.
+* 56 fC into C2 moves I by about 70 mV, near the final amplitude.
 ikick   0      xdut.i pulse(0 1u 20n 2n 2n 56n 1)
 

@@ -37,15 +37,13 @@ xmc1    ca    buf   cs    cs   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xmc2    cb    ref   cs    cs   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ matches xmc1
 xmc3    ca    ca    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum gates on the latch nodes
 xmc4    cb    cb    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ matches xmc3
-xmc5    ca    cb    VSS   VSS  sg13_lv_nmos w=0.625u l=0.13u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u $ ratio 1.25, 3 mV of latch hysteresis at tt
-xmc6    cb    ca    VSS   VSS  sg13_lv_nmos w=0.625u l=0.13u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u $ matches xmc5
+xmc5    ca    cb    VSS   VSS  sg13_lv_nmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u pd=1.98u $ ratio 1.3, about 6 mV of hysteresis at tt
+xmc6    cb    ca    VSS   VSS  sg13_lv_nmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u pd=1.98u $ matches xmc5
 
 * ---- Hysteresis -------------------------------------------------------------
-* The latch share of the hysteresis falls to 0.9 mV at ff_hot. A small current
-* steered into the winning latch node adds about 2.5 mV at every corner.
-xmht    ht    vbl   VDD   VDD  sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ long and narrow for a few tens of nA
-xmha    ca    p1    ht    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum switch
-xmhb    cb    p2    ht    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum switch
+* The hysteresis comes from the latch ratio alone. A current switched in from
+* the output added a loop through the inverters whose flip the simulator could
+* not follow in the whole-macro runs, so it was removed.
 
 * ---- Output stage -----------------------------------------------------------
 xmo1    od    ca    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ copies the diode current

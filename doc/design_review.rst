@@ -9,7 +9,7 @@ The plan of the macro was reviewed against the specification before any
 circuit was designed, by hand calculation and without simulation. The plan was
 then fixed. Each finding below gives the failing case, its severity, the fix
 and the test or run that covers it. A second review of the plan added the
-cases of the test logic (T1, T2), and the first circuit added R12.
+cases of the test logic (T1, T2), and the first circuit added R12 and R13.
 
 2 Findings
 ==========
@@ -123,6 +123,16 @@ built yet and the item stands in signoff/pending.
        G, so the delay is the same at every code. A series rppd with C1
        cancels the all-pass section's delay in the excess gain.
      - rows amplitude_tt and amplitude_ff_hot, quadrature (present)
+   * - R13
+     - The Z mirrors are small PMOS devices in weak inversion, so their
+       current ratio mismatches by several percent, and rho = C1 az5 / (C2
+       az2) with it. In the first spacing_mismatch run (30 samples at tt,
+       code 16) the loop decayed in 9 samples.
+     - serious
+     - Not fixed yet. The Z mirrors need matching in strong inversion or
+       degeneration, which conflicts with the drain headroom of the slice
+       switches at ss_cold, and rho needs more margin over 1.
+     - spacing_mismatch (present, failing)
    * - T1
      - A repeated production test can return the previous result: with PH0
        stopped, stale counts and check flags survive a new test_en pulse.

@@ -27,7 +27,27 @@ The design is described in doc/datasheet.rst. The findings of the design review 
 
 All figures below come from the schematic (transistors with junction areas and estimated wire loads), simulated with ngspice by `signoff run signoff/gauq.toml` in the run named in the table. No block is drawn yet, so no figure comes from an extracted layout. The model and the test logic are not built yet.
 
-RESULTS_TABLE
+The table below gives the worst value of each locked row over the corners and codes it covers, from the whole sign-off run of 2026-12-24 (`signoff run signoff/gauq.toml -j 8`, schematic, 8 cores).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt: frequency at tt, code 16 | 3 to 6 MHz | 5.68 MHz | tt | met |
+| function_corners: valid cycles, code 16 | at least 8 | 13 | tt | met |
+| tune_low: code 0 | at most 3 MHz | 2.42 MHz | ff_hot | met (schematic all-pass) |
+| tune_high: code 31 | at least 6 MHz | 6.44 MHz | ss_cold | met (schematic all-pass) |
+| quadrature, every code | at most 3 deg | 0.59 deg | ss_cold, code 28 | met |
+| spacing, every code | 85 to 95 deg | 83.7 deg | ss_cold, code 31 | missed (27 of 384 values, all at ss_cold) |
+| spacing_mismatch, 30 samples | 85 to 95 deg | 9 samples stop | tt, code 16 | missed |
+| harmonics, code 16 | at most -25 dBc | -31.7 dBc | tt | met |
+| startup, codes 0 and 31 | at most 20 us | 8.3 us | ss_cold, code 31 | met |
+| power, code 16 | at most 600 uW | 222 uW | tt | met |
+| model_agreement | at most 3 % | not built | | open |
+| duty (stretch), every code | 48 to 52 % | 51.5 % | ss_cold, code 0 | met |
+| ddcc_stability, codes 0 and 31 | at least 60 deg | 62.6 deg | tt, code 0 | met |
+| bias_startup | at most 5 us | 1.65 us | ss_cold | met |
+| logic and flow rows | | not built | | open |
+
+The rows of the project's own (conveyor headroom over the input range, harmonics at ss_cold and ff_hot, amplitude within 20 % over the code at each corner) are met in the same run, and squarer_offset is missed (sigma 15.6 mV against 0.9 mV).
 
 The whole list of figures, for every code and corner, is written by each run to build/signoff/gauq/spec/table.md. What is not met stands in signoff/pending, which CI prints.
 
@@ -55,7 +75,7 @@ One bench at one corner can be run while designing with `signoff sim signoff/gau
 
 ## CI time
 
-CI_TIME
+The whole sign-off run (126 osc runs including 30 mismatch samples, 6 startup runs, 3 spectrum runs, the conveyor and bias benches, 30 squarer samples and the planted fault) took 15.1 minutes on 8 cores and 110 core-minutes of CPU in the run of 2026-12-24. On 2 cores it takes about an hour. The slowest benches are startup (about 2 minutes each, 21.5 us of transient) and osc at low codes (about 1 minute each); an osc run averages 40 s.
 
 ## Layout
 
