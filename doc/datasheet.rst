@@ -120,7 +120,166 @@ estimated wire loads) in ngspice, in the run named with each table. The
 corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and
 capacitors at their high values) and ff_hot (ff, 1.32 V, 105 C, low values).
 
-RESULTS
+The figures of this section come from one whole sign-off run,
+`signoff run signoff/gauq.toml`, made by .ci/run on a clean clone of commit
+aa46f96 on 2026-12-24 (schematic, 8 cores, 15.3 minutes).
+
+4.1 Oscillator
+--------------
+
+The table below gives the osc bench at the lowest, middle and top code. The
+spacing and duty columns give the least and greatest of the four spacings and
+of the two duty cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CODE
+     - f (MHz)
+     - Quadrature error (deg)
+     - Spacing (deg)
+     - Duty (%)
+     - Amplitude of I (mV)
+     - Supply power (uW)
+   * - tt
+     - 0
+     - 1.59
+     - 0.17
+     - 85.2 to 94.4
+     - 50.1 to 51.4
+     - 66.5
+     - 200
+   * - tt
+     - 16
+     - 5.68
+     - 0.18
+     - 86.2 to 93.4
+     - 50.0 to 50.9
+     - 60.5
+     - 222
+   * - tt
+     - 31
+     - 9.27
+     - 0.28
+     - 86.2 to 92.9
+     - 50.1 to 50.7
+     - 57.9
+     - 242
+   * - ss_cold
+     - 0
+     - 1.11
+     - 0.09
+     - 84.5 to 94.0
+     - 50.4 to 51.5
+     - 47.9
+     - 111
+   * - ss_cold
+     - 16
+     - 3.96
+     - 0.33
+     - 85.3 to 93.4
+     - 50.2 to 51.1
+     - 44.2
+     - 122
+   * - ss_cold
+     - 31
+     - 6.44
+     - 0.58
+     - 83.7 to 93.0
+     - 50.7 to 51.3
+     - 43.3
+     - 133
+   * - ff_hot
+     - 0
+     - 2.42
+     - 0.32
+     - 86.0 to 94.1
+     - 50.0 to 51.3
+     - 83.8
+     - 338
+   * - ff_hot
+     - 16
+     - 7.92
+     - 0.13
+     - 87.5 to 93.3
+     - 49.7 to 50.6
+     - 78.4
+     - 377
+   * - ff_hot
+     - 31
+     - 12.85
+     - 0.38
+     - 88.0 to 92.8
+     - 49.6 to 50.1
+     - 67.0
+     - 413
+
+The codes cover 3 to 6 MHz at every corner: the lowest code gives 2.42 MHz
+at ff_hot and the top code 6.44 MHz at ss_cold. The spacing misses 85 degrees
+at ss_cold in 27 of 384 values (worst 83.7 degrees at code 31), although the
+analog quadrature error is at most 0.6 degrees. The rest comes from the
+squarers, which switch at the mean of a Q waveform whose 2nd harmonic near
+-25 dBc gives it a duty of about 51 % about its mean.
+
+The two plots below come from the same run (drawn by doc/plots/make_plots.py).
+
+.. figure:: plots/frequency_vs_code.png
+
+   Frequency against the code at the three corners
+
+.. figure:: plots/waveforms_tt_code16.png
+
+   I, Q and the four phases at tt, code 16
+
+4.2 Other benches
+-----------------
+
+The table below gives the other benches at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest harmonic of I, code 16 (dBc)
+     - -31.7
+     - -31.6
+     - -30.9
+   * - Phases valid after EN, code 0 / 31 (us)
+     - 5.1 / 5.4
+     - 8.2 / 8.3
+     - 3.1 / 3.4
+   * - Replica loop phase margin, code 0 / 31 (deg)
+     - 62.6 / 67.2
+     - 63.1 / 67.3
+     - 62.8 / 68.4
+   * - Replica loop unity-gain frequency (MHz)
+     - 208
+     - 175
+     - 228 to 231
+   * - Bias settling after EN (us)
+     - 1.34
+     - 1.65
+     - 1.21
+   * - iref and tdac supply current (uA)
+     - 2.1 and 9.6
+     - 1.3 and 5.7
+     - 3.3 and 15.3
+   * - VREF (V)
+     - 0.350
+     - 0.228
+     - 0.506
+
+4.3 Mismatch
+------------
+
+In 30 fixed-seed mismatch samples at tt, code 16, the loop stopped in 9
+samples, and the squarer switching point spread with a sigma of 15.6 mV
+(29 of 30 samples of the squarer bench). The Z mirrors and the squarer
+comparator are not yet sized for matching, so neither row is met.
 
 5 Verification Status
 =====================

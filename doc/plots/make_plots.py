@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# make_plots.py  Datasheet plots from a sign-off run
+# ----------------------------------------------------------------------------
+# Reads build/signoff/gauq/spec/values.csv and the osc record at tt, code 16,
+# of the last `signoff run signoff/gauq.toml`, and writes the PNGs beside this
+# file. Needs matplotlib, which the tests do not.
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = ROOT / "build/signoff/gauq/spec"
+OUT = Path(__file__).resolve().parent
+CORNERS = ("ss_cold", "tt", "ff_hot")
+
+
+def frequency_by_code():
+    table = {corner: {} for corner in CORNERS}
+    with open(SPEC / "values.csv") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] != "quadrature":
+                continue
+            match = re.match(r"(\w+) code=(\d+)", row["where"])
+            if match:
+                table[match[1]].setdefault(int(match[2]), None)
+    for corner in CORNERS:
+        for code in table[corner]:
+            log = SPEC / f"osc/{corner}_code_{code}/post.log"
+            found = re.search(r"freq_mhz = ([0-9.eE+-]+)", log.read_text())
+            if not found:
+                sys.exit(f"no frequency in {log}")
+            table[corner][code] = float(found[1])
+    return table
+
+
+def plot_frequency(table):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        codes = sorted(table[corner])
+        axes.plot(codes, [table[corner][code] for code in codes], marker=".", label=corner)
+    axes.axhspan(3.0, 6.0, color="0.9", label="3 to 6 MHz")
+    axes.set_xlabel("CODE")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Frequency against code, schematic")
+    axes.grid(True)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "frequency_vs_code.png", dpi=80)
+
+
+def plot_waveforms():
+    data = np.loadtxt(SPEC / "osc/tt_code_16/osc.dat", skiprows=1)
+    time = (data[:, 0] - data[0, 0]) * 1e9
+    keep = time < 700
+    figure, (analog, digital) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    analog.plot(time[keep], data[keep, 1], label="I")
+    analog.plot(time[keep], data[keep, 2], label="Q")
+    analog.set_ylabel("V")
+    analog.legend(loc="upper right")
+    analog.grid(True)
+    for offset, (column, name) in enumerate(zip(range(3, 7), ("PH0", "PH90", "PH180", "PH270"))):
+        digital.plot(time[keep], data[keep, column] + 1.5 * offset, label=name)
+    digital.set_yticks([0.6 + 1.5 * k for k in range(4)], ["PH0", "PH90", "PH180", "PH270"])
+    digital.set_xlabel("time (ns)")
+    digital.grid(True)
+    analog.set_title("tt, code 16, schematic")
+    figure.tight_layout()
+    figure.savefig(OUT / "waveforms_tt_code16.png", dpi=80)
+
+
+if __name__ == "__main__":
+    plot_frequency(frequency_by_code())
+    plot_waveforms()

@@ -21,13 +21,13 @@ GAUQ is a four-phase clock macro for an interleaved buck controller. A current-t
   I --> squarer --> PH0, PH180        Q --> squarer --> PH90, PH270
 ```
 
-The design is described in doc/datasheet.rst. The findings of the design review and the tests that cover them are in doc/design_review.rst, and each design failure met so far is in a short note in doc/notes/.
+The design is described in the datasheet, GAUQ Quadrature Clock Macro. The findings of the design review and the tests that cover them are in GAUQ Design Review Findings, section 2, and each design failure met so far has a short note of its own in the design notes.
 
 ## Results
 
 All figures below come from the schematic (transistors with junction areas and estimated wire loads), simulated with ngspice by `signoff run signoff/gauq.toml` in the run named in the table. No block is drawn yet, so no figure comes from an extracted layout. The model and the test logic are not built yet.
 
-The table below gives the worst value of each locked row over the corners and codes it covers, from the whole sign-off run of 2026-12-24 (`signoff run signoff/gauq.toml -j 8`, schematic, 8 cores).
+The table below gives the worst value of each locked row over the corners and codes it covers, from the whole sign-off run that .ci/run made on a clean clone of commit aa46f96 on 2026-12-24 (`signoff run signoff/gauq.toml -j 8`, schematic, 8 cores). Its last line was SIGNOFF OPEN: every row that is not met stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ One bench at one corner can be run while designing with `signoff sim signoff/gau
 
 ## CI time
 
-The whole sign-off run (126 osc runs including 30 mismatch samples, 6 startup runs, 3 spectrum runs, the conveyor and bias benches, 30 squarer samples and the planted fault) took 15.1 minutes on 8 cores and 110 core-minutes of CPU in the run of 2026-12-24. On 2 cores it takes about an hour. The slowest benches are startup (about 2 minutes each, 21.5 us of transient) and osc at low codes (about 1 minute each); an osc run averages 40 s.
+The whole sign-off run (126 osc runs including 30 mismatch samples, 6 startup runs, 3 spectrum runs, the conveyor and bias benches, 30 squarer samples and the planted fault) took 15.3 minutes on 8 cores and 110 core-minutes of CPU in the same run, and .ci/run as a whole took 15.5 minutes. On 2 cores it would take about 55 minutes, an estimate from the core-minutes that was not run. The slowest benches are startup (about 2 minutes each, 21.5 us of transient) and osc at low codes (about 1 minute each); an osc run averages 40 s.
 
 ## Layout
 
@@ -85,4 +85,4 @@ The whole sign-off run (126 osc runs including 30 mismatch samples, 6 startup ru
 | benches/ | ngspice decks (osc, startup, spectrum, ddcc_loop, ddcc_dc, bias_start) and the waveform measurements in benches/measure/ |
 | signoff/ | gauq.toml, the locked limits gauq.limits.toml (an unchanged copy) and the open list pending |
 | tests/ | Tests of the measurements, the planted faults (tests/faults/) and the sign-off script |
-| doc/ | Datasheet, design review table and design notes |
+| doc/ | Datasheet, design review findings, design notes (doc/notes/) and plots with their generator (doc/plots/) |

@@ -25,3 +25,7 @@ The input slope at the crossing is 2.9 mV/ns at 60 mV and 7.8 MHz, against 4.3 m
 | ff_hot | 7.45 | 6.28 | 1.17 |
 
 Two faster latches were tried at tt, both with the comparator on buf. A 12 um by 1 um pair on the latch nodes took 13 to 15 ns because its drain capacitance sits on those nodes. PMOS cascodes with their gates at VSS hid the drains, and bleed currents kept the off node above 0.2 V, but the delay stayed at 11 to 13 ns. In every case the off node is held far from the trip point and is charged by a small current difference once the input crosses. The next step is a preamplifier with diode loads of small swing ahead of the latch, so the large pair never sees the latch nodes, together with a faster buffer.
+
+## 5 Switched hysteresis current removed
+
+In the whole-macro runs the loop from the output inverters back through the hysteresis switches into the latch made the flip faster than ngspice could follow, and about one run in a hundred stopped with "timestep too small" (note "Whole-macro simulation"). The switched current was removed, and the latch ratio was raised from 1.25 to 1.3 to keep some of the hysteresis. The latch and output nodes also carry 6 fF and 10 fF of load for the same reason, which slows the squarer. Its delay in the macro is common to I and Q and does not move the spacing.

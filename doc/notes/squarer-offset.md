@@ -15,7 +15,7 @@ The limit is a sigma of 0.9 mV, so the offset is about 20 times too large. The l
 
 The capacitance of a PMOS pair on IN was measured with an 8 MHz AC run at tt (2 uA per device, diode loads, the other gate at 0.35 V). For a pair of area WL per device it is about 3.3 fF/um2 with the well on the common source and 2 fF/um2 with the well driven from a node that follows IN. The pair's offset sigma is 3.1 mV um/sqrt(WL), so sigma squared times the capacitance stays near 19 mV2 fF whatever the width and length. A pair on IN that meets 0.5 mV needs about 80 fF, against the 60 fF limit, and a buffer in front of the comparator adds its own offset.
 
-With the comparator on buf, the buffer's offset drops out and the pair can be made large, but its gate then loads the buffer. A 12 um by 1 um pair put about 40 fF on buf, and the buffer at 2 uA lagged IN by 2.2 ns. It also loaded the latch nodes, so the delay went to 13 ns (squarer-delay.md). The matching pair therefore needs a cascode or a preamplifier between it and the latch, and more buffer current.
+With the comparator on buf, the buffer's offset drops out and the pair can be made large, but its gate then loads the buffer. A 12 um by 1 um pair put about 40 fF on buf, and the buffer at 2 uA lagged IN by 2.2 ns. It also loaded the latch nodes, so the delay went to 13 ns (note "Squarer Delay"). The matching pair therefore needs a cascode or a preamplifier between it and the latch, and more buffer current.
 
 ## 3 Preamplifier ahead of the latch, first attempt
 

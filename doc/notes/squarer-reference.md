@@ -4,7 +4,7 @@
 
 The first cut compared IN directly against a reference made by a unity-gain buffer and a 320 kOhm rppd with 2.5 pF. The buffer's error then added to the switching point. With a 5-transistor buffer it was 2.4 mV at tt and 3.8 mV at ss_cold and ff_hot, mostly the drain-voltage difference of its NMOS mirror, so the reference never came within the 2 mV settling window.
 
-The fix moves the comparator input from IN to the buffer output. The comparator now sees buf against ref, and ref is the low-pass of buf, so any buffer offset reaches both inputs and drops out. The buffer keeps a systematic offset of -0.7 mV at tt, +4.7 mV at ss_cold and -7.5 mV at ff_hot, which no longer shows in the switching point. The price is the buffer's lag in the signal path (about 0.8 ns, see squarer-delay.md).
+The fix moves the comparator input from IN to the buffer output. The comparator now sees buf against ref, and ref is the low-pass of buf, so any buffer offset reaches both inputs and drops out. The buffer keeps a systematic offset of -0.7 mV at tt, +4.7 mV at ss_cold and -7.5 mV at ff_hot, which no longer shows in the switching point. The price is the buffer's lag in the signal path (about 0.8 ns, see the note "Squarer Delay").
 
 The low-pass is now 400 kOhm rhigh with 1.25 pF (0.5 us). rhigh puts about 6 fF on buf where the rppd put 29 fF. Its -2300 ppm/K coefficient makes the time constant about 15 % longer at -40 C, which the settling figure below still covers.
 

@@ -16,4 +16,4 @@ A 3.4 us run with the window after 20 periods gave 0.21 ns at tt for the same ce
 
 ## 2 Remaining skew of the second cut
 
-The skew left at ss_cold and ff_hot is the cell's own. OUT takes one more inverter than OUTB, and the output stage rises through its PMOS mirror but falls through a single NMOS. A symmetric output (two identical mirror stages with crossed inputs, each driving one inverter and one NOR gate) was built into the preamplifier attempt in squarer-offset.md, section 3, where the skew came to 0.34, 0.61 and 0.17 ns at tt, ss_cold and ff_hot. The 0.61 ns at ss_cold there has not been traced yet.
+The skew left at ss_cold and ff_hot is the cell's own. OUT takes one more inverter than OUTB, and the output stage rises through its PMOS mirror but falls through a single NMOS. A symmetric output (two identical mirror stages with crossed inputs, each driving one inverter and one NOR gate) was built into the preamplifier attempt (note "Squarer Offset", section 3), where the skew came to 0.34, 0.61 and 0.17 ns at tt, ss_cold and ff_hot. The 0.61 ns at ss_cold there has not been traced yet.
