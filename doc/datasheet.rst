@@ -109,7 +109,7 @@ rppd, 0.35 V at typical).
 Each squarer buffers its input and compares the buffer output against a
 two-section rhigh and cap_cmim low-pass of it, so it switches at the mean of
 its own input and removes the DC offsets of the conveyors. The comparator is a
-PMOS pair with a cross-coupled NMOS load, a switched hysteresis current and an
+PMOS pair with a cross-coupled NMOS load (ratio 1.3, which sets the hysteresis) and an
 inverter output. NOR gates hold both outputs low while EN is low.
 
 4 Characteristics
