@@ -32,6 +32,9 @@ xrf2    mid  ref  VSS  rhigh w=0.5u l=135u b=0                                  
 xcf     ref  VSS  cap_cmim w=28.9u l=28.9u                                                  $ 1.25 pF, poles at 0.12 and 0.83 MHz
 
 * ---- Comparator -------------------------------------------------------------
+* The hysteresis comes from the latch ratio alone. A current switched in from
+* the output made a loop through the inverters whose flip the simulator could
+* not follow in the whole-macro runs.
 xmct    cs    vbl   VDD   VDD  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ 4 uA sets the regeneration speed
 xmc1    ca    buf   cs    cs   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ small drains keep the latch nodes light
 xmc2    cb    ref   cs    cs   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ matches xmc1
@@ -39,11 +42,6 @@ xmc3    ca    ca    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 xmc4    cb    cb    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ matches xmc3
 xmc5    ca    cb    VSS   VSS  sg13_lv_nmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u pd=1.98u $ ratio 1.3, about 6 mV of hysteresis at tt
 xmc6    cb    ca    VSS   VSS  sg13_lv_nmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u pd=1.98u $ matches xmc5
-
-* ---- Hysteresis -------------------------------------------------------------
-* The hysteresis comes from the latch ratio alone. A current switched in from
-* the output added a loop through the inverters whose flip the simulator could
-* not follow in the whole-macro runs, so it was removed.
 
 * ---- Output stage -----------------------------------------------------------
 xmo1    od    ca    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ copies the diode current
