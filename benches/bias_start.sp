@@ -2,7 +2,6 @@
 * ----------------------------------------------------------------------------
 * bias_start.sp  Start-up of iref and tdac after EN and VDD ramp
 * ----------------------------------------------------------------------------
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param code=31
 .param bit0={code-2*floor(code/2)}

@@ -3,7 +3,6 @@
 * ddcc_dc.sp  DC sweep of one conveyor over the signal range
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The conveyor sits as ddcc4 of the integrator, Y1 = Y2 = Y3 = VREF + VIN,
 * with its X into a matched conveyor held at VREF. VIN spans the largest

@@ -3,7 +3,6 @@
 * ddcc_loop.sp  Replica-loop gain of one conveyor biased for one code
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The conveyor sits as ddcc4 of the integrator: its X drives a matched
 * conveyor held at VREF, and Y1 = Y2 = VREF. The signal enters at Y3, whose

@@ -3,7 +3,6 @@
 * osc.sp  Whole macro at one code, kicked near its final amplitude
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/allpass.spice
 .include cells/gauq.spice
 

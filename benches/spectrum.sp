@@ -3,7 +3,6 @@
 * spectrum.sp  Long steady record of I for its harmonics
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/allpass.spice
 .include cells/gauq.spice
 

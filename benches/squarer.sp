@@ -3,7 +3,6 @@
 * squarer.sp  Squarer transient bench at one corner
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ---- Stimulus settings --------------------------------------------------------
 * The mean of IN follows VREF of the oscillator at each corner supply (0.23,

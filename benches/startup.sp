@@ -3,7 +3,6 @@
 * startup.sp  Supply ramp, then EN, then the first run of valid cycles
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/allpass.spice
 .include cells/gauq.spice
 
