@@ -21,3 +21,23 @@ xb0     c0     c0r    vio    0      sg13g2_buf_1
 xiref   en nref vdd 0 iref
 xtdac   en c4 c3 c2 c1 c0 nref vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4
 +       cb0 cb1 cb2 cb3 cb4 vref vbc vdd 0 tdac
+
+* ---- Bias and code line wire loads ------------------------------------------
+* The same estimates as the top level, where the lines run to five conveyors.
+xwnref  nref   0      cparasitic c=10f
+xwvref  vref   0      cparasitic c=20f
+xwbp    vbp    0      cparasitic c=30f
+xwbcp   vbcp   0      cparasitic c=30f
+xwbn    vbn    0      cparasitic c=30f
+xwbcn   vbcn   0      cparasitic c=30f
+xwtb    tb     0      cparasitic c=30f
+xwt0    t0     0      cparasitic c=30f
+xwt1    t1     0      cparasitic c=30f
+xwt2    t2     0      cparasitic c=30f
+xwt3    t3     0      cparasitic c=30f
+xwt4    t4     0      cparasitic c=30f
+xwcb0   cb0    0      cparasitic c=20f
+xwcb1   cb1    0      cparasitic c=20f
+xwcb2   cb2    0      cparasitic c=20f
+xwcb3   cb3    0      cparasitic c=20f
+xwcb4   cb4    0      cparasitic c=20f

@@ -36,37 +36,37 @@ ec41 c41 0 vdd1 0 {bit4}
 rc41 c41 CODE41 1k
 
 * loads: consumer gates, drains held at the line voltage
-xlbp1 dbp1 VBP1 vdd1 vdd1 sg13_lv_pmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+xlbp1 dbp1 VBP1 vdd1 vdd1 sg13_lv_pmos w=70u l=1u ng=40 as=13.825p ad=13.3p ps=89.3u pd=85.2u
 elbp1 ebp1 0 VBP1 0 1
 vlbp1 ebp1 dbp1 0
-xlcp1 dcp1 VBCP1 vdd1 vdd1 sg13_lv_pmos w=5u l=2u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u
+xlcp1 dcp1 VBCP1 vdd1 vdd1 sg13_lv_pmos w=160u l=0.3u ng=80 as=31p ad=30.4p ps=195u pd=190.4u
 elcp1 ecp1 0 VBCP1 0 1
 vlcp1 ecp1 dcp1 0
 xlbc1 dbc1 VBC1 vdd1 vdd1 sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 elbc1 ebc1 0 VBC1 0 1
 vlbc1 ebc1 dbc1 0
-xlbn1 dbn1 VBN1 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+xlbn1 dbn1 VBN1 0 0 sg13_lv_nmos w=68u l=1u ng=20 as=13.94p ad=12.92p ps=83u pd=75.6u
 elbn1 ebn1 0 VBN1 0 1
 vlbn1 ebn1 dbn1 0
 xlcn1 dcn1 VBCN1 0 0 sg13_lv_nmos w=5u l=2u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u
 elcn1 ecn1 0 VBCN1 0 1
 vlcn1 ecn1 dcn1 0
-xltb1 dtb1 TB1 0 0 sg13_lv_nmos w=45u l=6u ng=150 as=15.3p ad=15.3p ps=192.0u pd=192.0u
+xltb1 dtb1 TB1 0 0 sg13_lv_nmos w=90u l=3u ng=150 as=17.28p ad=17.1p ps=148.8u pd=147u
 eltb1 etb1 0 TB1 0 1
 vltb1 etb1 dtb1 0
-xlt01 dt01 T01 0 0 sg13_lv_nmos w=4.5u l=6u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+xlt01 dt01 T01 0 0 sg13_lv_nmos w=9u l=3u ng=15 as=1.8p ad=1.8p ps=15.6u pd=15.6u
 elt01 et01 0 T01 0 1
 vlt01 et01 dt01 0
-xlt11 dt11 T11 0 0 sg13_lv_nmos w=9.0u l=6u ng=30 as=3.06p ad=3.06p ps=38.4u pd=38.4u
+xlt11 dt11 T11 0 0 sg13_lv_nmos w=18u l=3u ng=30 as=3.6p ad=3.42p ps=31.2u pd=29.4u
 elt11 et11 0 T11 0 1
 vlt11 et11 dt11 0
-xlt21 dt21 T21 0 0 sg13_lv_nmos w=18.0u l=6u ng=60 as=6.12p ad=6.12p ps=76.8u pd=76.8u
+xlt21 dt21 T21 0 0 sg13_lv_nmos w=36u l=3u ng=60 as=7.02p ad=6.84p ps=60.6u pd=58.8u
 elt21 et21 0 T21 0 1
 vlt21 et21 dt21 0
-xlt31 dt31 T31 0 0 sg13_lv_nmos w=36.0u l=6u ng=120 as=12.24p ad=12.24p ps=153.6u pd=153.6u
+xlt31 dt31 T31 0 0 sg13_lv_nmos w=72u l=3u ng=120 as=13.86p ad=13.68p ps=119.4u pd=117.6u
 elt31 et31 0 T31 0 1
 vlt31 et31 dt31 0
-xlt41 dt41 T41 0 0 sg13_lv_nmos w=72.0u l=6u ng=240 as=24.48p ad=24.48p ps=307.2u pd=307.2u
+xlt41 dt41 T41 0 0 sg13_lv_nmos w=144u l=3u ng=240 as=27.54p ad=27.36p ps=237u pd=235.2u
 elt41 et41 0 T41 0 1
 vlt41 et41 dt41 0
 clcb01 CB01 0 10f
@@ -87,7 +87,7 @@ xwvref1 VREF1 0 cparasitic c=50f
 
 * unit tuning sink
 viu1 iu1 0 0.3
-xiu1 iu1 TB1 0 0 sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xiu1 iu1 TB1 0 0 sg13_lv_nmos w=0.6u l=3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---- Case 2: EN tied high, slow supply ramp ---------------------------------
 vsup2  s2 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
@@ -112,37 +112,37 @@ ec42 c42 0 vdd2 0 {bit4}
 rc42 c42 CODE42 1k
 
 * loads: consumer gates, drains held at the line voltage
-xlbp2 dbp2 VBP2 vdd2 vdd2 sg13_lv_pmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+xlbp2 dbp2 VBP2 vdd2 vdd2 sg13_lv_pmos w=70u l=1u ng=40 as=13.825p ad=13.3p ps=89.3u pd=85.2u
 elbp2 ebp2 0 VBP2 0 1
 vlbp2 ebp2 dbp2 0
-xlcp2 dcp2 VBCP2 vdd2 vdd2 sg13_lv_pmos w=5u l=2u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u
+xlcp2 dcp2 VBCP2 vdd2 vdd2 sg13_lv_pmos w=160u l=0.3u ng=80 as=31p ad=30.4p ps=195u pd=190.4u
 elcp2 ecp2 0 VBCP2 0 1
 vlcp2 ecp2 dcp2 0
 xlbc2 dbc2 VBC2 vdd2 vdd2 sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 elbc2 ebc2 0 VBC2 0 1
 vlbc2 ebc2 dbc2 0
-xlbn2 dbn2 VBN2 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+xlbn2 dbn2 VBN2 0 0 sg13_lv_nmos w=68u l=1u ng=20 as=13.94p ad=12.92p ps=83u pd=75.6u
 elbn2 ebn2 0 VBN2 0 1
 vlbn2 ebn2 dbn2 0
 xlcn2 dcn2 VBCN2 0 0 sg13_lv_nmos w=5u l=2u ng=10 as=1.7p ad=1.7p ps=16.8u pd=16.8u
 elcn2 ecn2 0 VBCN2 0 1
 vlcn2 ecn2 dcn2 0
-xltb2 dtb2 TB2 0 0 sg13_lv_nmos w=45u l=6u ng=150 as=15.3p ad=15.3p ps=192.0u pd=192.0u
+xltb2 dtb2 TB2 0 0 sg13_lv_nmos w=90u l=3u ng=150 as=17.28p ad=17.1p ps=148.8u pd=147u
 eltb2 etb2 0 TB2 0 1
 vltb2 etb2 dtb2 0
-xlt02 dt02 T02 0 0 sg13_lv_nmos w=4.5u l=6u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+xlt02 dt02 T02 0 0 sg13_lv_nmos w=9u l=3u ng=15 as=1.8p ad=1.8p ps=15.6u pd=15.6u
 elt02 et02 0 T02 0 1
 vlt02 et02 dt02 0
-xlt12 dt12 T12 0 0 sg13_lv_nmos w=9.0u l=6u ng=30 as=3.06p ad=3.06p ps=38.4u pd=38.4u
+xlt12 dt12 T12 0 0 sg13_lv_nmos w=18u l=3u ng=30 as=3.6p ad=3.42p ps=31.2u pd=29.4u
 elt12 et12 0 T12 0 1
 vlt12 et12 dt12 0
-xlt22 dt22 T22 0 0 sg13_lv_nmos w=18.0u l=6u ng=60 as=6.12p ad=6.12p ps=76.8u pd=76.8u
+xlt22 dt22 T22 0 0 sg13_lv_nmos w=36u l=3u ng=60 as=7.02p ad=6.84p ps=60.6u pd=58.8u
 elt22 et22 0 T22 0 1
 vlt22 et22 dt22 0
-xlt32 dt32 T32 0 0 sg13_lv_nmos w=36.0u l=6u ng=120 as=12.24p ad=12.24p ps=153.6u pd=153.6u
+xlt32 dt32 T32 0 0 sg13_lv_nmos w=72u l=3u ng=120 as=13.86p ad=13.68p ps=119.4u pd=117.6u
 elt32 et32 0 T32 0 1
 vlt32 et32 dt32 0
-xlt42 dt42 T42 0 0 sg13_lv_nmos w=72.0u l=6u ng=240 as=24.48p ad=24.48p ps=307.2u pd=307.2u
+xlt42 dt42 T42 0 0 sg13_lv_nmos w=144u l=3u ng=240 as=27.54p ad=27.36p ps=237u pd=235.2u
 elt42 et42 0 T42 0 1
 vlt42 et42 dt42 0
 clcb02 CB02 0 10f
@@ -163,7 +163,7 @@ xwvref2 VREF2 0 cparasitic c=50f
 
 * unit tuning sink
 viu2 iu2 0 0.3
-xiu2 iu2 TB2 0 0 sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xiu2 iu2 TB2 0 0 sg13_lv_nmos w=0.6u l=3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 .csparam vdd={vdd}
 

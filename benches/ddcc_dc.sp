@@ -1,14 +1,19 @@
-* GAUQ ddcc_dc bench: conveyor headroom over the input range
+* GAUQ ddcc_dc bench: conveyor saturation margins over the input range
 * ----------------------------------------------------------------------------
 * ddcc_dc.sp  DC sweep of one conveyor over the signal range
 * ----------------------------------------------------------------------------
 
-
 * The conveyor sits as ddcc4 of the integrator, Y1 = Y2 = Y3 = VREF + VIN,
-* with its X into a matched conveyor held at VREF. VIN spans the largest
-* amplitude seen at the corners with margin (+/- 100 mV). Each figure is the
+* with its X into a matched conveyor held at VREF. Every margin is Vds minus
+* the model's own Vdsat (PSP vdss) of a device of the conveyor under test,
 * worst over the sweep.
 .param code = 16
+
+* ---- Sweep range ------------------------------------------------------------
+* The sweep covers the amplitude of I at the corner's supply with about 30 %
+* to spare (osc, code 16).
+.param amp = {vdd < 1.1 ? 0.07 : (vdd > 1.3 ? 0.1 : 0.08)}
+.csparam amp = {amp}
 
 .include benches/bias_harness.inc
 
@@ -16,28 +21,101 @@
 vin     yin    vref   dc 0
 xdut    yin    yin    yin    x      vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
 xload   vref   vref   vref   x      vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
-xwx     x      0      cparasitic c=5f
+
+* ---- Wire loads -------------------------------------------------------------
+xwx     x        0    cparasitic c=5f
+xwg     xdut.g   0    cparasitic c=3f
+xwyf    xdut.yf  0    cparasitic c=2f
+xwd     xdut.d   0    cparasitic c=3f
+xwna    xdut.na  0    cparasitic c=2f
+xwnb    xdut.nb  0    cparasitic c=2f
 
 .control
 set num_threads=1
 option rshunt=1e12
-dc vin -0.1 0.1 0.005
+save v(yin) v(vdd) v(x) v(xdut.yf) v(xdut.g) v(xdut.d)
+save @n.xdut.xtail1.nsg13_lv_pmos[vds] @n.xdut.xtail1.nsg13_lv_pmos[vdss]
+save @n.xdut.xtail2.nsg13_lv_pmos[vds] @n.xdut.xtail2.nsg13_lv_pmos[vdss]
+save @n.xdut.xfa.nsg13_lv_nmos[vds]    @n.xdut.xfa.nsg13_lv_nmos[vdss]
+save @n.xdut.xfb.nsg13_lv_nmos[vds]    @n.xdut.xfb.nsg13_lv_nmos[vdss]
+save @n.xdut.xca.nsg13_lv_nmos[vds]    @n.xdut.xca.nsg13_lv_nmos[vdss]
+save @n.xdut.xcb.nsg13_lv_nmos[vds]    @n.xdut.xcb.nsg13_lv_nmos[vdss]
+save @n.xdut.xma.nsg13_lv_pmos[vds]    @n.xdut.xma.nsg13_lv_pmos[vdss]
+save @n.xdut.xmb.nsg13_lv_pmos[vds]    @n.xdut.xmb.nsg13_lv_pmos[vdss]
+save @n.xdut.xpca.nsg13_lv_pmos[vds]   @n.xdut.xpca.nsg13_lv_pmos[vdss]
+save @n.xdut.xpcb.nsg13_lv_pmos[vds]   @n.xdut.xpcb.nsg13_lv_pmos[vdss]
+save @n.xdut.xrep.nsg13_lv_nmos[vds]   @n.xdut.xrep.nsg13_lv_nmos[vdss]
+save @n.xdut.xrsnk.nsg13_lv_nmos[vds]  @n.xdut.xrsnk.nsg13_lv_nmos[vdss]
+save @n.xdut.xfb0.nsg13_lv_nmos[vds]   @n.xdut.xfb0.nsg13_lv_nmos[vdss]
+save @n.xdut.xsb.nsg13_lv_nmos[vds]    @n.xdut.xsb.nsg13_lv_nmos[vdss]
+let lo = -amp
+let hi = amp
+let step = amp/10
+dc vin $&lo $&hi $&step
+
+* ---- Tracking ---------------------------------------------------------------
 let track = (v(xdut.yf) - v(yin))*1e3
-let folda = vecmin(v(xdut.na))*1e3
-let foldb = vecmin(v(xdut.nb))*1e3
-let mirror = vecmin(v(vdd) - v(xdut.pb))*1e3
-let headroom = vecmin(v(xdut.pb) - v(xdut.g))*1e3
-let sink = vecmin(v(x))*1e3
-let zmargin = vecmin(v(xload.d) - v(x))*1e3
 let track_err_mv = vecmax(track) - vecmin(track)
 let offset_mv = mean(track)
 echo "track_err_mv = $&track_err_mv"
 echo "offset_mv = $&offset_mv"
-echo "fold_min_mv = $&folda"
-echo "fold_min_mv = $&foldb"
-echo "mirror_margin_mv = $&mirror"
-echo "g_headroom_mv = $&headroom"
-echo "sink_margin_mv = $&sink"
-echo "follower_vds_mv = $&zmargin"
+
+* ---- Saturation margins -----------------------------------------------------
+* PMOS drain-source voltages are negative in the model's sign, so each
+* margin takes the magnitude.
+let tail1 = abs(@n.xdut.xtail1.nsg13_lv_pmos[vds]) - @n.xdut.xtail1.nsg13_lv_pmos[vdss]
+let tail2 = abs(@n.xdut.xtail2.nsg13_lv_pmos[vds]) - @n.xdut.xtail2.nsg13_lv_pmos[vdss]
+let folda = @n.xdut.xfa.nsg13_lv_nmos[vds] - @n.xdut.xfa.nsg13_lv_nmos[vdss]
+let foldb = @n.xdut.xfb.nsg13_lv_nmos[vds] - @n.xdut.xfb.nsg13_lv_nmos[vdss]
+let casca = @n.xdut.xca.nsg13_lv_nmos[vds] - @n.xdut.xca.nsg13_lv_nmos[vdss]
+let cascb = @n.xdut.xcb.nsg13_lv_nmos[vds] - @n.xdut.xcb.nsg13_lv_nmos[vdss]
+let mirra = abs(@n.xdut.xma.nsg13_lv_pmos[vds]) - @n.xdut.xma.nsg13_lv_pmos[vdss]
+let mirrb = abs(@n.xdut.xmb.nsg13_lv_pmos[vds]) - @n.xdut.xmb.nsg13_lv_pmos[vdss]
+let pcasa = abs(@n.xdut.xpca.nsg13_lv_pmos[vds]) - @n.xdut.xpca.nsg13_lv_pmos[vdss]
+let pcasb = abs(@n.xdut.xpcb.nsg13_lv_pmos[vds]) - @n.xdut.xpcb.nsg13_lv_pmos[vdss]
+let rep = @n.xdut.xrep.nsg13_lv_nmos[vds] - @n.xdut.xrep.nsg13_lv_nmos[vdss]
+let repsink = @n.xdut.xrsnk.nsg13_lv_nmos[vds] - @n.xdut.xrsnk.nsg13_lv_nmos[vdss]
+let follower = @n.xdut.xfb0.nsg13_lv_nmos[vds] - @n.xdut.xfb0.nsg13_lv_nmos[vdss]
+let sink = @n.xdut.xsb.nsg13_lv_nmos[vds] - @n.xdut.xsb.nsg13_lv_nmos[vdss]
+
+* G stack: room above G for the PMOS mirror and cascode together.
+let gstack = v(vdd) - v(xdut.g) - @n.xdut.xmb.nsg13_lv_pmos[vdss] - @n.xdut.xpcb.nsg13_lv_pmos[vdss]
+
+let tail1_mv = vecmin(tail1)*1e3
+let tail2_mv = vecmin(tail2)*1e3
+let folda_mv = vecmin(folda)*1e3
+let foldb_mv = vecmin(foldb)*1e3
+let casca_mv = vecmin(casca)*1e3
+let cascb_mv = vecmin(cascb)*1e3
+let mirra_mv = vecmin(mirra)*1e3
+let mirrb_mv = vecmin(mirrb)*1e3
+let pcasa_mv = vecmin(pcasa)*1e3
+let pcasb_mv = vecmin(pcasb)*1e3
+let gstack_mv = vecmin(gstack)*1e3
+let follower_mv = vecmin(follower)*1e3
+let rep_mv = vecmin(rep)*1e3
+let sink_mv = vecmin(sink)*1e3
+let repsink_mv = vecmin(repsink)*1e3
+
+echo "tail_sat_mv = $&tail1_mv"
+echo "tail_sat_mv = $&tail2_mv"
+echo "fold_sat_mv = $&folda_mv"
+echo "fold_sat_mv = $&foldb_mv"
+echo "cascode_sat_mv = $&casca_mv"
+echo "cascode_sat_mv = $&cascb_mv"
+echo "mirror_sat_mv = $&mirra_mv"
+echo "mirror_sat_mv = $&mirrb_mv"
+echo "pcascode_sat_mv = $&pcasa_mv"
+echo "pcascode_sat_mv = $&pcasb_mv"
+echo "g_stack_mv = $&gstack_mv"
+echo "follower_sat_mv = $&follower_mv"
+echo "follower_sat_mv = $&rep_mv"
+echo "sink_sat_mv = $&sink_mv"
+echo "sink_sat_mv = $&repsink_mv"
+
+* ---- Z output ---------------------------------------------------------------
+let dx = (v(xdut.d) - v(x))*1e3
+let d_above_x_mv = vecmin(dx)
+echo "d_above_x_mv = $&d_above_x_mv"
 .endc
 .end

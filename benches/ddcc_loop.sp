@@ -18,7 +18,14 @@ vac     yac    vref   dc 0 ac 1
 ry3     yac    y3     10k
 xdut    vref   vref   y3     x      vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
 xload   vref   vref   vref   x      vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
-xwx     x      0      cparasitic c=5f
+
+* ---- Wire loads -------------------------------------------------------------
+xwx     x        0    cparasitic c=5f
+xwg     xdut.g   0    cparasitic c=3f
+xwyf    xdut.yf  0    cparasitic c=2f
+xwd     xdut.d   0    cparasitic c=3f
+xwna    xdut.na  0    cparasitic c=2f
+xwnb    xdut.nb  0    cparasitic c=2f
 
 .control
 set num_threads=1

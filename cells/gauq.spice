@@ -27,13 +27,58 @@ xsqq   Q    EN   VBC  PH90 PH270 VDD VSS squarer
 
 * ---- Wire loads -------------------------------------------------------------
 * Estimated from the floorplan: the loop nets cross the all-pass block, the
-* bias lines run to five conveyors and two squarers.
-xwi    I    VSS  cparasitic c=15f
-xwq    Q    VSS  cparasitic c=15f
-xwj2   J2   VSS  cparasitic c=5f
-xwref  VREF VSS  cparasitic c=20f
-xwtb   TB   VSS  cparasitic c=30f
-xwbp   VBP  VSS  cparasitic c=30f
-xwbn   VBN  VSS  cparasitic c=30f
-xwbc   VBC  VSS  cparasitic c=15f
+* bias and code lines run to five conveyors and two squarers.
+xwi    I      VSS  cparasitic c=15f
+xwq    Q      VSS  cparasitic c=15f
+xwj2   J2     VSS  cparasitic c=5f
+xwref  VREF   VSS  cparasitic c=20f
+xwnref NREF   VSS  cparasitic c=10f
+xwbp   VBP    VSS  cparasitic c=30f
+xwbcp  VBCP   VSS  cparasitic c=30f
+xwbn   VBN    VSS  cparasitic c=30f
+xwbcn  VBCN   VSS  cparasitic c=30f
+xwbc   VBC    VSS  cparasitic c=15f
+xwtb   TB     VSS  cparasitic c=30f
+xwt0   T0     VSS  cparasitic c=30f
+xwt1   T1     VSS  cparasitic c=30f
+xwt2   T2     VSS  cparasitic c=30f
+xwt3   T3     VSS  cparasitic c=30f
+xwt4   T4     VSS  cparasitic c=30f
+xwcb0  CB0    VSS  cparasitic c=20f
+xwcb1  CB1    VSS  cparasitic c=20f
+xwcb2  CB2    VSS  cparasitic c=20f
+xwcb3  CB3    VSS  cparasitic c=20f
+xwcb4  CB4    VSS  cparasitic c=20f
+
+* ---- Conveyor inner wire loads ----------------------------------------------
+* Inner nodes are reached by hierarchical name, so the drawn cells carry no
+* estimated loads of their own. The all-pass group goes once the section is
+* simulated from its extracted layout.
+xwg4   xddcc4.G   VSS  cparasitic c=3f
+xwyf4  xddcc4.YF  VSS  cparasitic c=2f
+xwd4   xddcc4.D   VSS  cparasitic c=3f
+xwna4  xddcc4.NA  VSS  cparasitic c=2f
+xwnb4  xddcc4.NB  VSS  cparasitic c=2f
+xwg5   xddcc5.G   VSS  cparasitic c=3f
+xwyf5  xddcc5.YF  VSS  cparasitic c=2f
+xwd5   xddcc5.D   VSS  cparasitic c=3f
+xwna5  xddcc5.NA  VSS  cparasitic c=2f
+xwnb5  xddcc5.NB  VSS  cparasitic c=2f
+
+* ---- All-pass conveyor inner wire loads -------------------------------------
+xwg1   xap.xddcc1.G   VSS  cparasitic c=3f
+xwyf1  xap.xddcc1.YF  VSS  cparasitic c=2f
+xwd1   xap.xddcc1.D   VSS  cparasitic c=3f
+xwna1  xap.xddcc1.NA  VSS  cparasitic c=2f
+xwnb1  xap.xddcc1.NB  VSS  cparasitic c=2f
+xwg2   xap.xddcc2.G   VSS  cparasitic c=3f
+xwyf2  xap.xddcc2.YF  VSS  cparasitic c=2f
+xwd2   xap.xddcc2.D   VSS  cparasitic c=3f
+xwna2  xap.xddcc2.NA  VSS  cparasitic c=2f
+xwnb2  xap.xddcc2.NB  VSS  cparasitic c=2f
+xwg3   xap.xddcc3.G   VSS  cparasitic c=3f
+xwyf3  xap.xddcc3.YF  VSS  cparasitic c=2f
+xwd3   xap.xddcc3.D   VSS  cparasitic c=3f
+xwna3  xap.xddcc3.NA  VSS  cparasitic c=2f
+xwnb3  xap.xddcc3.NB  VSS  cparasitic c=2f
 .ends gauq
