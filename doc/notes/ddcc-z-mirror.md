@@ -1,0 +1,29 @@
+# Z mirror matching and pole
+
+The Z output copies the follower current with a PMOS diode (xzd) and a mirror device (xzm), both 3u/0.3u. Their gain αz sets the excess gain ρ of the loop, so a mismatch between the two devices moves ρ. With 0.6 µA through the pair at code 0 the devices run in weak inversion, where gm/I is near its largest, and a threshold mismatch of a few millivolts becomes a gain error of several percent.
+
+## 1 Measured gain
+
+The zmirror bench drives one conveyor as ddcc5 of the integrator and divides its Z current by its X current. The table below gives the figures at 10 kHz and the phase at the running frequency that the bench estimates from the two X resistances and the loop capacitors.
+
+| Run | Code | αz | σ(αz) | Phase at the running frequency |
+|---|---|---|---|---|
+| zmirror, tt, 30 samples | 0 | 1.00 to 1.24 | 0.063 | -1.9 to 0.2 degrees |
+| zmirror, tt, 30 samples | 31 | 1.03 to 1.16 | 0.034 | -4.0 to -1.4 degrees |
+| zmirror, tt | 0 | 1.141 | | -0.57 degrees at 1.75 MHz |
+| zmirror, tt | 31 | 1.097 | | -2.87 degrees at 10.4 MHz |
+| zmirror, ss_cold | 31 | 1.103 | | -2.51 degrees at 7.5 MHz |
+| zmirror, ff_hot | 31 | 1.094 | | -3.15 degrees at 13.8 MHz |
+
+αz is above 1 because xzm has its drain at VREF and xzd at D, about 0.45 V higher, and the short devices follow the drain voltage. The same offset appears in ddcc2 and ddcc5, whose Z nodes both sit near VREF, so it cancels in ρ.
+
+## 2 Attempts
+
+| Attempt | Change | Figures |
+|---|---|---|
+| 1 | 3u/0.3u pair (first cut) | σ(αz) 6.3 % and 3.4 % at tt, codes 0 and 31 (30 samples), phase -0.6 and -2.9 degrees at codes 0 and 31 |
+| 2 | 3u/2u pair, about seven times the area | phase -5.6 degrees at code 0 (1.7 MHz) and -15.7 degrees at code 31 (9.6 MHz), tt |
+
+A σ of 2 % at code 0 needs about 6 µm² per device at a W/L that still leaves D 0.1 V above X at code 31. The gate and switch capacitance on D then puts the mirror's pole near 17 MHz at code 0 and 34 MHz at code 31 (attempt 2). The lag does not stay constant over the code, because the switches' fixed capacitance on D does not scale with the current, so neither a fixed lead zero nor one that scales with the current cancels it. Mirror slices at one current density give a pole that stays fixed near 25 MHz at typical and near 14 MHz at ss_cold, where the running frequency reaches 6.2 MHz at code 31.
+
+The first-cut pair is kept until the Z output is redesigned, for example with a regulated or cascoded mirror whose diode node is held at low impedance.
