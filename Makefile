@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORES  ?= $(shell nproc)
 
-.PHONY: setup osc pytest signoff test clean
+.PHONY: setup osc pytest signoff test crossings recovery clean
 
 # ---- Set-up -----------------------------------------------------------------
 setup:
@@ -33,6 +33,19 @@ signoff: setup
 	bash tests/run_signoff.sh $(CORES)
 
 test: pytest signoff
+
+# ---- Runs outside CI ---------------------------------------------------------
+# Each writes the table that signoff leaves, failures too, and keeps going on a
+# missed row so the table is complete.
+crossings: setup
+	@mkdir -p build
+	-signoff run benches/crossings.toml -j $(CORES) 2>&1 | tee build/crossings.log
+	cp build/signoff/crossings/spec/table.md build/crossings.md
+
+recovery: setup
+	@mkdir -p build
+	-signoff run benches/recovery.toml -j $(CORES) 2>&1 | tee build/recovery.log
+	cp build/signoff/recovery/spec/table.md build/recovery.md
 
 clean:
 	rm -rf build

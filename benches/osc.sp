@@ -7,12 +7,14 @@
 .include cells/gauq.spice
 
 * ---- Settings ---------------------------------------------------------------
-* The run is timed from an estimate of the frequency at the corner's supply,
-* set 10 % low, so about 12 whole cycles fall in the written window.
-.param code   = 16
-.param fcorner = {vdd < 1.1 ? 0.7 : (vdd > 1.3 ? 1.35 : 1.0)}
-.param fest   = {fcorner*(1.4e6 + 0.214e6*code)}
-.csparam tper = {1/fest}
+* fnom is a low estimate of the frequency at each code. The step follows it,
+* scaled by temperature, and the run length follows the period measured in
+* the run itself, so a corner or crossing of any speed gets its cycles.
+.param code    = 16
+.param fnom    = {1.4e6 + 0.214e6*code}
+.csparam fnom   = {fnom}
+.csparam tprobe = {4/(0.7*fnom)}
+.csparam tlong  = {40/(0.7*fnom)}
 .csparam vsupply = {vdd}
 
 .include benches/static_harness.inc
@@ -20,19 +22,35 @@
 .control
 set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
-let tstep = tper/150
-let tstart = 3*tper
-let tstop = 15*tper
-* A latch flip inside a long step stopped the run with "timestep too
-* small", so the step is held to 2 ns at the low codes.
-let tmax = 2e-9
-if tstep lt tmax
-  let tmax = tstep
+save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
+
+* Probe at least four cycles at the slowest corner, measure the period of I,
+* then run on for eleven more. A latch flip inside a long step stopped the
+* run with "timestep too small", so the step is held to 2 ns at the low codes.
+let fstep = fnom
+if $temp lt 0
+  let fstep = 0.75*fnom
 end
-tran $&tstep $&tstop $&tstart $&tmax
-let isup = -i(vsup)
-meas tran isup_avg avg isup
-let power_uw = isup_avg*vsupply*1e6
+if $temp gt 60
+  let fstep = 1.3*fnom
+end
+let tmax = 1/(100*fstep)
+if tmax gt 2e-9
+  let tmax = 2e-9
+end
+stop when time > $&tprobe
+tran $&tmax $&tlong 0 $&tmax
+let imid = mean(v(xdut.i))
+meas tran tfirst when v(xdut.i)=imid rise=2
+meas tran tthird when v(xdut.i)=imid rise=4
+let tend = tprobe + 11*(tthird - tfirst)/2
+delete all
+stop when time > $&tend
+resume
+
+* Power over the whole cycles after the probe
+meas tran isup_avg avg i(vsup) from=$&tprobe to=$&tend
+let power_uw = -isup_avg*vsupply*1e6
 echo "power_uw = $&power_uw"
 set wr_singlescale
 set wr_vecnames

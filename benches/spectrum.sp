@@ -7,28 +7,45 @@
 .include cells/gauq.spice
 
 * ---- Settings ---------------------------------------------------------------
-* The run is timed from an estimate of the frequency at the corner's supply,
-* set 10 % low, so about 18 whole cycles fall in the written window.
-.param code   = 16
-.param fcorner = {vdd < 1.1 ? 0.7 : (vdd > 1.3 ? 1.35 : 1.0)}
-.param fest   = {fcorner*(1.4e6 + 0.214e6*code)}
-.csparam tper = {1/fest}
+* fnom is a low estimate of the frequency at each code. The step follows it,
+* scaled by temperature, and the run length follows the period measured in
+* the run itself.
+.param code    = 16
+.param fnom    = {1.4e6 + 0.214e6*code}
+.csparam fnom   = {fnom}
+.csparam tprobe = {4/(0.7*fnom)}
+.csparam tlong  = {60/(0.7*fnom)}
 
 .include benches/static_harness.inc
 
 .control
 set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
-let tstep = tper/150
-let tstart = 3*tper
-let tstop = 22*tper
-* A latch flip inside a long step stopped the run with "timestep too
-* small", so the step is held to 2 ns at the low codes.
-let tmax = 2e-9
-if tstep lt tmax
-  let tmax = tstep
+save v(xdut.i)
+
+* Probe at least four cycles at the slowest corner, measure the period of I,
+* then run on for seventeen more. The step is held to 2 ns at the low codes,
+* where a latch flip inside a long step stopped the run.
+let fstep = fnom
+if $temp lt 0
+  let fstep = 0.75*fnom
 end
-tran $&tstep $&tstop $&tstart $&tmax
+if $temp gt 60
+  let fstep = 1.3*fnom
+end
+let tmax = 1/(100*fstep)
+if tmax gt 2e-9
+  let tmax = 2e-9
+end
+stop when time > $&tprobe
+tran $&tmax $&tlong 0 $&tmax
+let imid = mean(v(xdut.i))
+meas tran tfirst when v(xdut.i)=imid rise=2
+meas tran tthird when v(xdut.i)=imid rise=4
+let tend = tprobe + 17*(tthird - tfirst)/2
+delete all
+stop when time > $&tend
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata spectrum.dat v(xdut.i)

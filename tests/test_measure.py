@@ -70,30 +70,40 @@ def write_table(path, names, columns):
     return path
 
 
-def osc_record(path, cycles=10, signals=None, lead=90.0, q_amplitude=AMPLITUDE, period=PERIOD, seed=1):
+def osc_record(path, cycles=10, signals=None, lead=90.0, q_amplitude=AMPLITUDE, period=PERIOD, seed=1,
+               growth_pct=0.0, early=(0, 90.0)):
+    """I and Q as sines, I's swing scaled by growth_pct each cycle, Q lagging by
+    early[1] over the first early[0] cycles and by lead after them."""
     if signals is None:
         signals = four_phase(cycles, period=period)
     time = time_grid(START + (cycles + 0.5) * period, seed)
     angle = 2 * np.pi * (time - START) / period
+    scale = (1.0 + growth_pct / 100.0) ** ((time - START) / period)
+    lag = np.where(time < START + early[0] * period, early[1], lead)
     columns = [time,
-               MEAN + AMPLITUDE * np.cos(angle),
-               MEAN + q_amplitude * np.cos(angle - np.radians(lead))]
+               MEAN + AMPLITUDE * scale * np.cos(angle),
+               MEAN + q_amplitude * np.cos(angle - np.radians(lag))]
     columns += [digital(time, *signals[name]) for name in PHASES]
     return write_table(path, ("time", "v(i)", "v(q)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"), columns)
 
 
-def spectrum_record(path, cycles=20, levels=(), seed=2):
+def spectrum_record(path, cycles=20, levels=(), seed=2, early=(0, ())):
+    """I with the given harmonics, and early[1] instead over the first early[0] cycles."""
     time = time_grid(START + (cycles + 0.3) * PERIOD, seed)
     angle = 2 * np.pi * time / PERIOD
     values = MEAN + AMPLITUDE * np.cos(angle)
+    late = time >= early[0] * PERIOD
     for order, level in levels:
-        values += AMPLITUDE * 10 ** (level / 20) * np.cos(order * angle + 0.7 * order)
+        values += late * AMPLITUDE * 10 ** (level / 20) * np.cos(order * angle + 0.7 * order)
+    for order, level in early[1]:
+        values += ~late * AMPLITUDE * 10 ** (level / 20) * np.cos(order * angle + 0.7 * order)
     return write_table(path, ("time", "v(i)"), (time, values))
 
 
-def startup_record(path, signals, cycles, enable=1e-6, oscillation=1.5e-6, seed=3):
+def startup_record(path, signals, cycles, enable=1e-6, oscillation=1.5e-6, seed=3, low=()):
+    """EN rises at enable, and falls and rises again at each (fall, rise) in low."""
     time = time_grid(oscillation + (cycles + 0.5) * PERIOD, seed)
-    columns = [time, digital(time, [enable], [])]
+    columns = [time, digital(time, [enable] + [rise for _, rise in low], [fall for fall, _ in low])]
     columns += [digital(time, *signals[name]) for name in PHASES]
     return write_table(path, ("time", "v(en)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"), columns)
 
@@ -158,7 +168,7 @@ def test_spacing_each(tmp_path, spacings):
     found = figures("phases.py", "osc", osc_record(tmp_path / "osc.dat", signals=signals))
     assert found["spacing_deg"] == pytest.approx(spacings, abs=0.1)
     assert abs(found["spacing_worst_deg"][0] - 90.0) == pytest.approx(10.0, abs=0.1)
-    assert found["valid_cycles"] == [10]
+    assert found["valid_cycles"] == [0]
 
 
 @pytest.mark.parametrize("base, worst", [((97, 88, 91, 84), 97), ((84, 92, 93, 91), 84)])
@@ -216,9 +226,35 @@ def test_valid_counts_back_from_end(tmp_path):
     assert valid_cycles(tmp_path, signals) == 3
 
 
-@pytest.mark.parametrize("spacings, count", [((90, 124, 56, 90), 10), ((90, 130, 50, 90), 0)])
-def test_valid_fall_window(tmp_path, spacings, count):
+@pytest.mark.parametrize("spacings, count", [((90, 124, 56, 90), 0), ((90, 130, 50, 90), 0),
+                                             ((86, 94, 92, 88), 10), ((88, 92, 94, 86), 10),
+                                             ((84, 96, 90, 90), 0), ((90, 90, 96, 84), 0)])
+def test_valid_spacing_window(tmp_path, spacings, count):
     assert valid_cycles(tmp_path, four_phase(10, spacings=spacings)) == count
+
+
+# ----------------------------------------------------------------------------
+# Envelope, spacing excess and the measured window
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("growth", [-3.0, 0.0, 2.0])
+def test_envelope_growth(tmp_path, growth):
+    found = figures("phases.py", "osc", osc_record(tmp_path / "osc.dat", growth_pct=growth))
+    assert found["env_growth_pct"][0] == pytest.approx(growth, abs=0.15)
+
+
+@pytest.mark.parametrize("spacings, excess", [((91, 91, 88, 90), 3.0), ((88, 89, 90, 93), -3.0)])
+def test_spacing_excess(tmp_path, spacings, excess):
+    signals = four_phase(10, spacings=spacings)
+    found = figures("phases.py", "osc", osc_record(tmp_path / "osc.dat", signals=signals, lead=88.0))
+    assert found["spacing_excess_deg"][0] == pytest.approx(excess, abs=0.1)
+
+
+def test_window_skips_early_cycles(tmp_path):
+    path = osc_record(tmp_path / "osc.dat", cycles=14, lead=88.0, early=(4, 80.0))
+    found = figures("phases.py", "osc", path)
+    assert found["quad_lead_deg"][0] == pytest.approx(88.0, abs=0.05)
+    assert found["valid_cycles"] == [14]
 
 
 # ----------------------------------------------------------------------------
@@ -247,6 +283,21 @@ def test_valid_us_after_interruption(tmp_path):
     assert found["valid_us"][0] == pytest.approx(0.5 + 9 * 0.25, abs=1e-3)
 
 
+def test_valid_us_from_last_enable(tmp_path):
+    signals = silent_until(16, 2)
+    for cycle in range(5, 9):
+        drop_pulse(signals, "PH90", cycle, start=1.5e-6)
+    path = startup_record(tmp_path / "startup.dat", signals, 16, low=((2.4e-6, 2.6e-6),))
+    found = figures("phases.py", "startup", path)
+    assert found["valid_us"][0] == pytest.approx(1.5 + 9 * 0.25 - 2.6, abs=1e-3)
+
+
+def test_valid_us_never_lost(tmp_path):
+    path = startup_record(tmp_path / "startup.dat", silent_until(16, 2), 16, low=((2.4e-6, 2.6e-6),))
+    found = figures("phases.py", "startup", path)
+    assert found["valid_us"] == [0.0]
+
+
 def test_valid_us_short_run(tmp_path):
     path = startup_record(tmp_path / "startup.dat", silent_until(16, 13), 16)
     assert_fails("phases.py", "startup", path)
@@ -265,6 +316,13 @@ def test_harmonics(tmp_path, second, third):
     assert found["h3_dbc"][0] == pytest.approx(third, abs=0.1)
     for order in range(4, 8):
         assert found[f"h{order}_dbc"][0] < -60.0
+
+
+def test_harmonics_after_settling(tmp_path):
+    path = spectrum_record(tmp_path / "spectrum.dat", cycles=24, levels=((3, -40.0),), early=(6, ((2, -10.0),)))
+    found = figures("spectrum.py", path)
+    assert found["h3_dbc"][0] == pytest.approx(-40.0, abs=0.1)
+    assert found["h2_dbc"][0] < -60.0
 
 
 # ----------------------------------------------------------------------------

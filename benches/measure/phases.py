@@ -17,12 +17,13 @@ OSC_COLUMNS = ("I", "Q", "PH0", "PH90", "PH180", "PH270")
 STARTUP_COLUMNS = ("EN", "PH0", "PH90", "PH180", "PH270")
 
 OSC_CYCLES = 8
+OSC_WINDOW = 10         # whole PH0 cycles at the end of the record
 STARTUP_RUN = 4
 
 HYSTERESIS = 0.1        # of the swing, each side of the level
 GRID_PER_CYCLE = 512
 FALL_WINDOW = 0.1       # of the period, PH180 and PH270 against the falls
-SPACING_RANGE = (45.0, 135.0)
+SPACING_RANGE = (85.0, 95.0)
 
 
 class MeasureError(Exception):
@@ -191,7 +192,7 @@ def spacing_deg(first, second, ph0_rising):
 
 
 def valid_flags(edges):
-    """One flag for each whole PH0 cycle: phases in order, near the falls, spaced sanely."""
+    """One flag for each whole PH0 cycle: phases in order, near the falls, each spacing 85 to 95 deg."""
     ph0_rising, ph0_falling = edges["PH0"]
     ph90_falling = edges["PH90"][1]
     flags = []
@@ -242,13 +243,42 @@ def phase_edges(table, names):
 # Modes
 # ----------------------------------------------------------------------------
 
+def window(table, start):
+    keep = table["time"] >= start
+    return {name: values[keep] for name, values in table.items()}
+
+
+def envelope_growth_pct(time, values, ph0_rising):
+    """Fitted change of I's peak-to-peak swing from one PH0 cycle to the next."""
+    swings = []
+    for start, end in zip(ph0_rising[:-1], ph0_rising[1:]):
+        inside = values[(time >= start) & (time < end)]
+        if inside.size < 2:
+            raise MeasureError("a PH0 cycle holds too few samples of I")
+        swings.append(float(inside.max() - inside.min()))
+    if min(swings) <= 0.0:
+        raise MeasureError("I does not move within a PH0 cycle")
+    slope = np.polyfit(np.arange(len(swings)), np.log(swings), 1)[0]
+    return 100.0 * math.expm1(slope)
+
+
 def measure_osc(table):
-    time = table["time"]
     edges = phase_edges(table, ("PH0", "PH90", "PH180", "PH270"))
+    valid = trailing_run(valid_flags(edges))
     ph0_rising = edges["PH0"][0]
     cycles = ph0_rising.size - 1
     if cycles < OSC_CYCLES:
         raise MeasureError(f"{cycles} whole PH0 cycles, at least {OSC_CYCLES} needed")
+
+    # figures over the last whole cycles, after the kick has settled
+    if cycles > OSC_WINDOW:
+        ph0_rising = ph0_rising[-(OSC_WINDOW + 1):]
+        cycles = OSC_WINDOW
+    start = ph0_rising[0]
+    edges = {name: (rising[rising >= start], falling[falling >= start])
+             for name, (rising, falling) in edges.items()}
+    table = window(table, start)
+    time = table["time"]
     frequency = cycles / (ph0_rising[-1] - ph0_rising[0])
 
     # quadrature
@@ -266,28 +296,39 @@ def measure_osc(table):
                 for first, second in zip(order[:-1], order[1:])]
     worst = max(spacings, key=lambda value: abs(value - 90.0))
 
+    # The analog lead of I over Q sets PH0 to PH90 and PH180 to PH270, and its
+    # complement the other two. What remains comes from the squarers and from
+    # Q's odd harmonics, which the duty loops cannot see.
+    analog = (lead, 180.0 - lead, lead, 180.0 - lead)
+    excess = max((value - reference for value, reference in zip(spacings, analog)), key=abs)
+
     figures = [("freq_mhz", frequency / 1e6),
                ("quad_err_deg", abs(lead - 90.0)),
                ("quad_lead_deg", lead)]
     figures += [("spacing_deg", value) for value in spacings]
     figures += [("spacing_worst_deg", worst),
+                ("spacing_excess_deg", excess),
                 ("duty_pct", duty_pct(*edges["PH0"])),
                 ("duty_pct", duty_pct(*edges["PH90"])),
-                ("valid_cycles", trailing_run(valid_flags(edges))),
+                ("valid_cycles", valid),
                 ("amp_i_mv", abs(i_phasor) * 1e3),
-                ("amp_q_mv", abs(q_phasor) * 1e3)]
+                ("amp_q_mv", abs(q_phasor) * 1e3),
+                ("env_growth_pct", envelope_growth_pct(time, table["I"], ph0_rising))]
     return figures
 
 
 def measure_startup(table):
-    enable_rising, _ = digital_edges("EN", table["time"], table["EN"])
+    """Time from the last rising edge of EN (or of a bench's event marker) to
+    the first cycle of the valid run that ends the record. A run that began
+    before the event means the phases never lost their order, which is 0."""
+    event = digital_edges("EN", table["time"], table["EN"])[0][-1]
     edges = phase_edges(table, ("PH0", "PH90", "PH180", "PH270"))
     flags = valid_flags(edges)
     run = trailing_run(flags)
     if run < STARTUP_RUN:
         raise MeasureError(f"last run of valid cycles is {run} long, at least {STARTUP_RUN} needed")
     first_valid = edges["PH0"][0][len(flags) - run]
-    return [("valid_us", (first_valid - enable_rising[0]) * 1e6)]
+    return [("valid_us", max(0.0, first_valid - event) * 1e6)]
 
 
 # ----------------------------------------------------------------------------

@@ -21,7 +21,12 @@ def measure_spectrum(table):
     cycles = rising.size - 1
     if cycles < SPECTRUM_CYCLES:
         raise MeasureError(f"{max(cycles, 0)} whole cycles of I, at least {SPECTRUM_CYCLES} needed")
-    frequency = cycles / (rising[-1] - rising[0])
+
+    # the last whole cycles, after the kick has settled
+    rising = rising[-(SPECTRUM_CYCLES + 1):]
+    keep = time >= rising[0]
+    time, values = time[keep], values[keep]
+    frequency = SPECTRUM_CYCLES / (rising[-1] - rising[0])
 
     # harmonics against the fundamental
     fundamental, *harmonics = phasors(time, values, frequency, (1, *HARMONICS))
