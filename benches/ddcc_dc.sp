@@ -10,10 +10,10 @@
 .param code = 16
 
 * ---- Sweep range ------------------------------------------------------------
-* The sweep covers the amplitude of I at the corner's supply with about 30 %
-* to spare (osc, code 16).
-.param amp = {vdd < 1.1 ? 0.07 : (vdd > 1.3 ? 0.1 : 0.08)}
-.csparam amp = {amp}
+* The sweep covers the largest amplitude of I over all codes at the corner's
+* supply and temperature (osc, code 31): 45.3 mV at ss_cold, 84.5 mV at
+* ss_hot, 64.6 mV at tt and 84.2 mV at ff_hot.
+.csparam vsupply = {vdd}
 
 .include benches/bias_harness.inc
 
@@ -48,6 +48,16 @@ save @n.xdut.xrep.nsg13_lv_nmos[vds]   @n.xdut.xrep.nsg13_lv_nmos[vdss]
 save @n.xdut.xrsnk.nsg13_lv_nmos[vds]  @n.xdut.xrsnk.nsg13_lv_nmos[vdss]
 save @n.xdut.xfb0.nsg13_lv_nmos[vds]   @n.xdut.xfb0.nsg13_lv_nmos[vdss]
 save @n.xdut.xsb.nsg13_lv_nmos[vds]    @n.xdut.xsb.nsg13_lv_nmos[vdss]
+let amp = 0.08
+if vsupply lt 1.1
+  let amp = 0.09
+  if $temp lt 27
+    let amp = 0.06
+  end
+end
+if vsupply gt 1.3
+  let amp = 0.1
+end
 let lo = -amp
 let hi = amp
 let step = amp/10

@@ -74,7 +74,7 @@ xrv1   VREF VR1  VSS rppd  w=0.5u l=53.8u                  $ 4 x 28 kOhm
 xrv2   VR1  VR2  VSS rppd  w=0.5u l=53.8u
 xrv3   VR2  VR3  VSS rppd  w=0.5u l=53.8u
 xrv4   VR3  VR4  VSS rppd  w=0.5u l=53.8u
-xrv5   VR4  VSS  VSS rhigh w=0.5u l=41u                    $ 112 kOhm
+xrv5   VR4  VSS  VSS rhigh w=0.5u l=42.1u                  $ 114 kOhm
 xcvr   VREF VSS cap_cmim w=18.3u l=18.3u  $ 0.5 pF
 
 * ---- Power-down -------------------------------------------------------------

@@ -26,4 +26,6 @@ The zmirror bench drives one conveyor as ddcc5 of the integrator and divides its
 
 A σ of 2 % at code 0 needs about 6 µm² per device at a W/L that still leaves D 0.1 V above X at code 31. The gate and switch capacitance on D then puts the mirror's pole near 17 MHz at code 0 and 34 MHz at code 31 (attempt 2). The lag does not stay constant over the code, because the switches' fixed capacitance on D does not scale with the current, so neither a fixed lead zero nor one that scales with the current cancels it. Mirror slices at one current density give a pole that stays fixed near 25 MHz at typical and near 14 MHz at ss_cold, where the running frequency reaches 6.2 MHz at code 31.
 
-The first-cut pair is kept until the Z output is redesigned, for example with a regulated or cascoded mirror whose diode node is held at low impedance.
+## 3 Limit of a plain mirror
+
+For a mirror device pair, σ(αz) falls as (gm/I)/sqrt(WL), while the pole gm/C falls as WL grows. At a fixed σ the pole is then proportional to the current through the pair divided by gm/I. With the 0.1 µA tuning unit and σ ≤ 2 % at code 0, the pole stays below about 25 MHz at typical for any size of plain PMOS mirror, and the D headroom at code 31 keeps gm/I above about 8 per volt. A mirror whose gate is driven by a helper follower on its own bias current (a few µA per conveyor) moves the pole away from the tuning current and would let the pair be sized for matching alone. That changes the conveyor's Z output, so it needs the same review as any other change of the architecture. The first-cut pair is kept until then.
