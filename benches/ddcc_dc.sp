@@ -11,8 +11,8 @@
 
 * ---- Sweep range ------------------------------------------------------------
 * The sweep covers the largest amplitude of I over all codes at the corner's
-* supply and temperature (osc, code 31): 45.3 mV at ss_cold, 84.5 mV at
-* ss_hot, 64.6 mV at tt and 84.2 mV at ff_hot.
+* temperature and supply (osc, code 31): 44.7 mV at ss_cold, 65.2 mV at tt,
+* 84.7 mV at ss_hot and 98.1 mV at ff_hot.
 .csparam vsupply = {vdd}
 
 .include benches/bias_harness.inc
@@ -49,14 +49,14 @@ save @n.xdut.xrsnk.nsg13_lv_nmos[vds]  @n.xdut.xrsnk.nsg13_lv_nmos[vdss]
 save @n.xdut.xfb0.nsg13_lv_nmos[vds]   @n.xdut.xfb0.nsg13_lv_nmos[vdss]
 save @n.xdut.xsb.nsg13_lv_nmos[vds]    @n.xdut.xsb.nsg13_lv_nmos[vdss]
 let amp = 0.08
-if vsupply lt 1.1
-  let amp = 0.09
-  if $temp lt 27
-    let amp = 0.06
-  end
+if $temp lt 0
+  let amp = 0.06
 end
-if vsupply gt 1.3
-  let amp = 0.1
+if $temp gt 60
+  let amp = 0.09
+  if vsupply gt 1.3
+    let amp = 0.1
+  end
 end
 let lo = -amp
 let hi = amp

@@ -28,4 +28,6 @@ A σ of 2 % at code 0 needs about 6 µm² per device at a W/L that still leaves 
 
 ## 3 Limit of a plain mirror
 
-For a mirror device pair, σ(αz) falls as (gm/I)/sqrt(WL), while the pole gm/C falls as WL grows. At a fixed σ the pole is then proportional to the current through the pair divided by gm/I. With the 0.1 µA tuning unit and σ ≤ 2 % at code 0, the pole stays below about 25 MHz at typical for any size of plain PMOS mirror, and the D headroom at code 31 keeps gm/I above about 8 per volt. A mirror whose gate is driven by a helper follower on its own bias current (a few µA per conveyor) moves the pole away from the tuning current and would let the pair be sized for matching alone. That changes the conveyor's Z output, so it needs the same review as any other change of the architecture. The first-cut pair is kept until then.
+For a mirror device pair, σ(αz) falls as (gm/I)/sqrt(WL), while the pole gm/C falls as WL grows. At a fixed σ the pole is then proportional to the current through the pair divided by gm/I. With the 0.1 µA tuning unit and σ ≤ 2 % at code 0, the pole stays below about 25 MHz at typical for any size of plain PMOS mirror, and the D headroom at code 31 keeps gm/I above about 8 per volt.
+
+A buffered mirror takes the pair's gate capacitance off D. An NMOS follower from D drives the common gate of xzd and xzm, so the pair can be sized for matching alone (about 15 µm² per device in weak inversion). D then carries only the switches and follower drains (about 25 fF), and its loop closes at gm(xzd)/C_D, near 95 MHz at code 0. The follower's own pole on the pair's gates (about 120 fF) must stay above that at every code, so its bias has to scale with the code as well, for example sink slices on the T lines at four times the tuning current (about 50 µW more at typical, code 16). Both poles then scale with the code, which leaves a lag of a few degrees that is constant in angle. This is an estimate by hand, not yet simulated, and it changes the conveyor's Z output, so it needs the same review as any other change of the architecture. The first-cut pair is kept until then.
