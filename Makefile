@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORES  ?= $(shell nproc)
 
-.PHONY: setup osc pytest signoff test clean
+.PHONY: setup osc layout rules pytest signoff test clean
 
 # ---- Set-up -----------------------------------------------------------------
 setup:
@@ -24,6 +24,17 @@ osc: setup
 	@cat $(OSC_RUN)/tt_code_16*/post.log 2>/dev/null | grep -E 'freq_mhz|quad_err_deg|spacing_deg|duty_pct' \
 	  || { cat build/osc-typical.log; echo "osc: no figures"; exit 1; }
 	@grep -h '^power_uw' $(OSC_RUN)/tt_code_16*/run.log
+
+# ---- Layout -----------------------------------------------------------------
+# The all-pass section is drawn from the kit's PCells into build/gds.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/allpass.gds
+
+build/gds/allpass.gds: layout/allpass.py cells/allpass.spice cells/ddcc.spice
+	@mkdir -p build/gds
+	klayout -zz -r layout/allpass.py -rd out=build/gds
 
 # ---- Tests ------------------------------------------------------------------
 pytest: setup

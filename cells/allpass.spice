@@ -13,8 +13,4 @@ xr1z   VC   VC1  VSS rppd w=1u l=10.8u                    $ 2.9 kOhm, its loss c
 
 * ---- Output Q = 2 VC - I ------------------------------------------------------
 xddcc1 VC   I    VC   Q    VDD  VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS ddcc
-
-* ---- Wire loads -------------------------------------------------------------
-xwj    J    VSS  cparasitic c=5f
-xwvc   VC   VSS  cparasitic c=10f
 .ends allpass

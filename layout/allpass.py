@@ -1,0 +1,411 @@
+# ----------------------------------------------------------------------------
+# allpass.py  All-pass section drawn from the kit's PCells
+# ----------------------------------------------------------------------------
+#
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#     klayout -zz -r layout/allpass.py -rd out=build/gds
+
+import os
+import re
+
+import pya
+
+OUT = globals().get("out", "build/gds")
+
+# ---- Schematic values --------------------------------------------------------
+
+SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
+    return float(match.group(1)) * SCALE.get(match.group(2), 1e6)
+
+
+def read_subckt(path, name):
+    lines = []
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = words[2:] if inside else None
+            if inside:
+                found = ports
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            params = dict(w.split("=") for w in words if "=" in w)
+            nodes = [w for w in words[1:] if "=" not in w]
+            devices[words[0].lower()] = {"nodes": nodes[:-1], "model": nodes[-1], "params": params}
+    return found, devices
+
+
+DDCC_PORTS, DDCC = read_subckt("cells/ddcc.spice", "ddcc")
+ALLPASS_PORTS, ALLPASS = read_subckt("cells/allpass.spice", "allpass")
+
+# ---- Rules and pitches -------------------------------------------------------
+# Values in um. Track and trunk pitches leave the wide-line spacing of every
+# layer met, because no routed line here is wider than 0.3 um.
+
+GRID = 0.005
+TRACK = 0.5          # M2 tracks in a channel, M3 trunks, M4 buses
+WIRE = 0.2           # M2, M3, M4 line width
+STUB = 0.16          # M1 riser width
+VIA = 0.19
+PIECE_GAP = 1.0      # between PCell boxes in a row
+GATE_SIDE = 0.6      # gate contact to the left of a piece
+GROUP_GAP = 3.0      # between wells of different nets (NW.b1 1.8)
+TAP_HEIGHT = 1.0     # tap strips 1 um high (NBL.a)
+TAP_GAP = {"n": 0.6, "p": 0.8}
+CHANNEL_MIN = {"n": 1.5, "p": 2.6}
+CELL_GAP = 4.0       # between conveyor cells
+
+# ---- Layers ------------------------------------------------------------------
+
+layout = pya.Layout()
+layout.dbu = 0.001
+LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+}.items()}
+LIBRARY = "SG13_dev"
+if pya.Library.library_by_name(LIBRARY) is None:
+    raise SystemExit("allpass.py: PCell library SG13_dev missing (export KLAYOUT_PATH)")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                                              snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def square(cell, layer, x, y, half):
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def via1(cell, x, y):
+    square(cell, "Via1", x, y, VIA / 2)
+    box(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def via2(cell, x, y):
+    square(cell, "Via2", x, y, VIA / 2)
+
+
+def via3(cell, x, y):
+    square(cell, "Via3", x, y, VIA / 2)
+
+
+def stack(cell, x, y, low, high):
+    # Via stack from Metal<low> to Metal<high> (6 is TopMetal1), 0.4 um pads
+    # for the 0.144 um2 minimum area of Metal2 to Metal5.
+    for level in range(low, high):
+        if level == 1:
+            via1(cell, x, y)
+        elif level <= 4:
+            square(cell, "Via%d" % level, x, y, VIA / 2)
+        else:
+            square(cell, "TopVia1", x, y, 0.21)
+            square(cell, "Metal5", x, y, 0.35)
+            square(cell, "TopMetal1", x, y, 0.82)
+        if 2 <= level + 1 <= 5:
+            square(cell, "Metal%d" % (level + 1), x, y, 0.2)
+
+
+def pcell(cell, name, params, x, y):
+    variant = layout.create_cell(name, LIBRARY, params)
+    if variant is None:
+        raise SystemExit("allpass.py: PCell %s %s not made" % (name, params))
+    cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return variant
+
+
+def shapes_of(variant, layer):
+    found = set()
+    for shape in variant.shapes(LAYER[layer]).each():
+        if shape.is_box():
+            b = shape.dbox
+            found.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+    return sorted(found)
+
+
+# ---- Conveyor floorplan ------------------------------------------------------
+# Rows from the bottom. Each row holds groups, each group sits on one tap
+# strip (VSS in the substrate, or its well's net) and lists its pieces from
+# the left. A piece is (device, fingers); ("dummy", device, fingers) is a copy
+# of that device's finger with every terminal on the group's tap net. Tracks
+# are the channel's M2 lines above the row, from the bottom.
+
+X_SINKS = ["xs4", "xz4", "xz4", "xs4", "xs4", "xz4", "xz4", "xs4"]
+ROWS = [
+    {"kind": "n", "tracks": ["VSS", "YF", "TB"], "groups": [("VSS", [
+        ("dummy", "xrsnk", 1)] + [("xrsnk", 2)] * 7 + [("dummy", "xrsnk", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "YF", "TB"], "groups": [("VSS", [
+        ("dummy", "xrsnk", 1)] + [("xrsnk", 2)] * 7 + [("dummy", "xrsnk", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "YF", "TB"], "groups": [("VSS", [
+        ("dummy", "xrsnk", 1)] + [("xrsnk", 2)] * 8 + [("dummy", "xrsnk", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "X", "Z", "T4"], "groups": [("VSS", [
+        ("dummy", "xs4", 1)] + [(name, 2) for name in X_SINKS] + [("dummy", "xs4", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "X", "Z", "T4"], "groups": [("VSS", [
+        ("dummy", "xs4", 1)] + [(name, 2) for name in X_SINKS] + [("dummy", "xs4", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "X", "Z", "T3"], "groups": [("VSS", [
+        ("dummy", "xs3", 1)] + [(name.replace("4", "3"), 2) for name in X_SINKS]
+        + [("dummy", "xs3", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "X", "Z", "T2", "TB"], "groups": [("VSS", [
+        ("dummy", "xs2", 1), ("xs2", 2), ("xz2", 2), ("xz2", 2), ("xs2", 2),
+        ("xsb", 2), ("xzb", 2), ("xzb", 2), ("xsb", 2), ("dummy", "xs2", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "X", "Z", "TB", "T1", "T0", "NA", "NB", "VBN", "NDA", "G", "VBCN"],
+     "groups": [("VSS", [
+        ("dummy", "xsb", 1), ("xsb", 2), ("xzb", 2), ("xs1", 2), ("xz1", 2), ("xz0", 1),
+        ("xs0", 1), ("dummy", "xsb", 1), ("xfa", 1), ("xfb", 1), ("xca", 1), ("xcb", 1)])]},
+    {"kind": "n", "tracks": ["VSS", "VDD", "YF", "G", "X", "D", "D4", "D3", "D2", "D1", "D0"],
+     "groups": [("VSS", [
+        ("dummy", "xf0", 1), ("xrep", 11), ("xrep", 11),
+        ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
+        ("xfb0", 2), ("xf1", 2), ("xf0", 1), ("xfb0", 2),
+        ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
+        ("xfb0", 2), ("xrep", 11), ("xrep", 11), ("dummy", "xf0", 1)])]},
+    {"kind": "p", "tracks": ["VDD", "VBP", "S1", "S2", "PA", "PB", "NDA", "VBCP", "G", "D", "Z"],
+     "groups": [("VDD", [
+        ("xtail1", 1), ("xtail2", 1), ("xma", 1), ("xmb", 1), ("xpca", 1), ("xpcb", 1),
+        ("dummy", "xzd", 1), ("xzd", 1), ("xzm", 1), ("xzm", 1), ("xzd", 1), ("dummy", "xzd", 1)])]},
+    {"kind": "p", "tracks": ["S1", "S2", "NA", "NB", "Y1", "Y2", "Y3", "YF"],
+     "groups": [("S1", [("xy1", 1), ("xy2", 1), ("xy2", 1), ("xy1", 1)]),
+                ("S2", [("xy3", 1), ("xyf", 1), ("xyf", 1), ("xy3", 1)])]},
+    {"kind": "p", "tracks": ["D", "D0", "D1", "D2", "D3", "D4", "CB0", "CB1", "CB2", "CB3", "CB4"],
+     "groups": [("D", [("xsw0", 1), ("xsw1", 1), ("xsw2", 1), ("xsw3", 1), ("xsw4", 2)])]},
+]
+
+# M3 trunks at the right of the rows, from the left. Every port has one, and
+# so has every inner net that more than one row uses.
+TRUNKS = ["Y1", "Y2", "Y3", "X", "Z", "VBP", "VBCP", "VBN", "VBCN", "TB",
+          "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4",
+          "VDD", "VSS", "G", "YF", "D", "D0", "D1", "D2", "D3", "D4",
+          "NA", "NB", "NDA", "S1", "S2"]
+
+
+def fingers_total():
+    counts = {}
+    for row in ROWS:
+        for _, pieces in row["groups"]:
+            for piece in pieces:
+                if piece[0] != "dummy":
+                    counts[piece[0]] = counts.get(piece[0], 0) + piece[1]
+    return counts
+
+
+# ---- Device pieces -----------------------------------------------------------
+
+def finger_size(name, total):
+    device = DDCC[name]
+    width = microns(device["params"]["w"])
+    length = microns(device["params"]["l"])
+    finger = snap(width / total)
+    if abs(finger * total - width) > 0.01 * width:
+        raise SystemExit("allpass.py: %s w=%g does not split into %d fingers" % (name, width, total))
+    return finger, length
+
+
+def draw_piece(cell, piece, tap_net, x, y, totals):
+    if piece[0] == "dummy":
+        _, name, fingers = piece
+        finger, length = finger_size(name, totals[name])
+        nets = {"d": tap_net, "g": tap_net, "s": tap_net}
+    else:
+        name, fingers = piece
+        finger, length = finger_size(name, totals[name])
+        d, g, s, _ = DDCC[name]["nodes"]
+        nets = {"d": d, "g": g, "s": s}
+    kind = "pmos" if "pmos" in DDCC[name]["model"] else "nmos"
+    params = {"w": "%.3fu" % (finger * fingers), "l": "%.3fu" % length, "ng": str(fingers)}
+    x = x + GATE_SIDE
+    variant = pcell(cell, kind, params, x, y)
+    columns = shapes_of(variant, "Metal1")
+    fingers_poly = shapes_of(variant, "GatPoly")
+    activ_top = max(b[3] for b in shapes_of(variant, "Activ"))
+    terminals = []
+    for index, column in enumerate(columns):
+        net = nets["s"] if index % 2 == 0 else nets["d"]
+        terminals.append((net, x + (column[0] + column[2]) / 2, y + column[3]))
+
+    # gate bar above the fingers, contact at its left end
+    bar_bottom = y + activ_top + 0.2
+    bar_top = bar_bottom + 0.3
+    for poly in fingers_poly:
+        box(cell, "GatPoly", x + poly[0], y + poly[3] - 0.01, x + poly[2], bar_bottom + 0.01)
+    gate_x = x - 0.37
+    box(cell, "GatPoly", gate_x - 0.15, bar_bottom, x + fingers_poly[-1][2], bar_top)
+    gate_y = (bar_bottom + bar_top) / 2
+    square(cell, "Cont", gate_x, gate_y, 0.08)
+    box(cell, "Metal1", gate_x - 0.08, gate_y - 0.13, gate_x + 0.08, gate_y + 0.13)
+    terminals.append((nets["g"], gate_x, gate_y + 0.13))
+    right = x + variant.dbbox().right
+    return terminals, right, bar_top
+
+
+# ---- Conveyor cell -----------------------------------------------------------
+
+def draw_ddcc():
+    cell = layout.create_cell("ddcc")
+    totals = fingers_total()
+    for name, device in DDCC.items():
+        if name not in totals:
+            raise SystemExit("allpass.py: %s is not placed" % name)
+    channel_tracks = []          # (net, y, [x of terminals])
+    y = 0.0
+    rights = []
+    for row in ROWS:
+        kind = row["kind"]
+        tap_y = y
+        device_y = y + TAP_HEIGHT + TAP_GAP[kind]
+        x = 0.0
+        row_terminals = []
+        row_top = device_y
+        for tap_net, pieces in row["groups"]:
+            left = x
+            tops = []
+            for piece in pieces:
+                terminals, right, top = draw_piece(cell, piece, tap_net, x, device_y, totals)
+                row_terminals += terminals
+                tops.append(top)
+                x = right + PIECE_GAP
+            right = x - PIECE_GAP
+            strip_right = right + 1.0
+            tap = "ptap1" if kind == "n" else "ntap1"
+            pcell(cell, tap, {"w": "%.3fu" % (strip_right - left), "l": "%.3fu" % TAP_HEIGHT}, left, tap_y)
+            riser_x = right + 0.6
+            row_terminals.append((tap_net, riser_x, tap_y + 0.9))
+            if kind == "p":
+                box(cell, "NWell", left - 0.3, tap_y - 0.3, strip_right + 0.3, max(tops) + 0.1)
+            row_top = max(row_top, max(tops))
+            x = strip_right + (GROUP_GAP if kind == "p" else PIECE_GAP)
+        rights.append(x)
+
+        # channel above the row
+        base = row_top + 0.5
+        track_y = {net: base + 0.25 + index * TRACK for index, net in enumerate(row["tracks"])}
+        for net, tx, ty in row_terminals:
+            if net not in track_y:
+                raise SystemExit("allpass.py: net %s has no track in row %d" % (net, ROWS.index(row)))
+            box(cell, "Metal1", tx - STUB / 2, ty - 0.05, tx + STUB / 2, track_y[net])
+            via1(cell, tx, track_y[net])
+        for net in row["tracks"]:
+            xs = [tx for n, tx, _ in row_terminals if n == net]
+            if not xs:
+                raise SystemExit("allpass.py: track %s of row %d is unused" % (net, ROWS.index(row)))
+            channel_tracks.append((net, track_y[net], min(xs), max(xs)))
+        height = max(len(row["tracks"]) * TRACK + 0.5, CHANNEL_MIN[kind])
+        y = base + height + 0.5
+
+    # trunks at the right
+    trunk_x0 = max(rights) + 1.5
+    trunk_x = {net: trunk_x0 + index * TRACK for index, net in enumerate(TRUNKS)}
+    top = y + 0.5
+    spans = {}
+    for net, ty, x_left, x_right in channel_tracks:
+        if net in trunk_x:
+            box(cell, "Metal2", x_left - 0.2, ty - WIRE / 2, trunk_x[net] + 0.2, ty + WIRE / 2)
+            via2(cell, trunk_x[net], ty)
+            spans.setdefault(net, []).append(ty)
+        elif sum(net in r["tracks"] for r in ROWS) > 1:
+            raise SystemExit("allpass.py: net %s spans rows and has no trunk" % net)
+        else:
+            box(cell, "Metal2", x_left - 0.2, ty - WIRE / 2, max(x_right + 0.2, x_left + 1.0), ty + WIRE / 2)
+    for net in TRUNKS:
+        ys = spans.get(net)
+        if not ys:
+            raise SystemExit("allpass.py: trunk %s meets no track" % net)
+        high = top if net in DDCC_PORTS else max(ys) + 0.15
+        box(cell, "Metal3", trunk_x[net] - WIRE / 2, min(ys) - 0.15, trunk_x[net] + WIRE / 2, high)
+    ports = {net: trunk_x[net] for net in DDCC_PORTS}
+    return cell, ports, top, trunk_x[TRUNKS[-1]] + 0.5
+
+
+ddcc, DDCC_PORT_X, DDCC_TOP, DDCC_WIDTH = draw_ddcc()
+
+# ---- Section -----------------------------------------------------------------
+# ddcc2, ddcc3 and ddcc1 from the left. C1 and R1z sit at the left end, away
+# from the squarers, which take I and Q at the right end.
+
+ORDER = ["xddcc2", "xddcc3", "xddcc1"]
+BUSES = ["VSS", "VDD", "VC", "I", "Q", "J", "VBP", "VBCP", "VBN", "VBCN", "TB",
+         "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4"]
+
+top = layout.create_cell("allpass")
+bus_y = {net: DDCC_TOP + 1.5 + index * TRACK for index, net in enumerate(BUSES)}
+bus_x = {net: [] for net in BUSES}
+for index, name in enumerate(ORDER):
+    offset = index * (DDCC_WIDTH + CELL_GAP)
+    top.insert(pya.DCellInstArray(ddcc.cell_index(), pya.DTrans(snap(offset), 0)))
+    for port, net in zip(DDCC_PORTS, ALLPASS[name]["nodes"]):
+        x = offset + DDCC_PORT_X[port]
+        box(top, "Metal3", x - WIRE / 2, DDCC_TOP - 0.2, x + WIRE / 2, bus_y[net] + 0.15)
+        via3(top, x, bus_y[net])
+        bus_x[net].append(x)
+
+# ---- C1 and R1z --------------------------------------------------------------
+# R1z stands upright with its lower end on the VC bus, and its upper end
+# reaches the top plate of C1 on TopMetal1. The bottom plate goes to VSS.
+
+cap = ALLPASS["xc1"]["params"]
+res = ALLPASS["xr1z"]["params"]
+if ALLPASS["xc1"]["nodes"][1] != "VSS" or ALLPASS["xr1z"]["nodes"][:2] != ["VC", "VC1"]:
+    raise SystemExit("allpass.py: C1 and R1z are no longer wired as drawn")
+res_length = microns(res["l"])
+res_x = -4.0
+res_y = bus_y["VC"] + 0.28
+pcell(top, "rppd", {"w": res["w"], "l": res["l"]}, res_x, res_y)
+terminal_x = res_x + microns(res["w"]) / 2
+stack(top, terminal_x, bus_y["VC"], 1, 4)
+bus_x["VC"].append(terminal_x)
+upper_y = res_y + res_length + 0.28
+stack(top, terminal_x, upper_y, 1, 6)
+
+cap_width, cap_length = microns(cap["w"]), microns(cap["l"])
+cap_x = res_x - 4.0 - cap_width - 0.6
+cap_y = bus_y["VSS"] - 0.3
+if upper_y + 0.82 > cap_y + cap_length - 0.03:
+    raise SystemExit("allpass.py: R1z reaches above C1")
+pcell(top, "cmim", {"w": cap["w"], "l": cap["l"]}, cap_x, cap_y)
+box(top, "TopMetal1", cap_x + cap_width - 1.0, upper_y - 0.82, terminal_x + 0.82, upper_y + 0.82)
+for step in range(3):
+    square(top, "Via4", cap_x + 0.4 + step * 0.6, bus_y["VSS"], VIA / 2)
+bus_x["VSS"].append(cap_x + 0.2)
+
+# ---- Buses and port labels ---------------------------------------------------
+
+for net in BUSES:
+    xs = bus_x[net]
+    if not xs:
+        raise SystemExit("allpass.py: bus %s meets nothing" % net)
+    box(top, "Metal4", min(xs) - 0.2, bus_y[net] - WIRE / 2, max(max(xs) + 0.2, min(xs) + 1.0), bus_y[net] + WIRE / 2)
+    if net in ALLPASS_PORTS:
+        x = min(xs) + 0.1
+        box(top, "Metal4.pin", x - 0.3, bus_y[net] - WIRE / 2, x + 0.3, bus_y[net] + WIRE / 2)
+        top.shapes(LAYER["Metal4.text"]).insert(pya.DText(net, pya.DTrans(snap(x), snap(bus_y[net]))))
+missing = [port for port in ALLPASS_PORTS if port not in BUSES]
+if missing:
+    raise SystemExit("allpass.py: ports without a bus: %s" % " ".join(missing))
+
+os.makedirs(OUT, exist_ok=True)
+layout.write(os.path.join(OUT, "allpass.gds"))
+print("allpass.py: wrote %s, %.1f x %.1f um" % (os.path.join(OUT, "allpass.gds"),
+                                                top.dbbox().width(), top.dbbox().height()))
