@@ -64,7 +64,7 @@ TRACK = 0.5          # M2 tracks in a channel, M3 trunks, M4 buses
 WIRE = 0.2           # M2, M3, M4 line width
 STUB = 0.16          # M1 riser width
 VIA = 0.19
-PIECE_GAP = 1.0      # between PCell boxes in a row
+PIECE_GAP = 0.4      # between PCell boxes in a row
 GATE_SIDE = 0.6      # gate contact to the left of a piece
 GROUP_GAP = 3.0      # between wells of different nets (NW.b1 1.8)
 TAP_HEIGHT = 1.0     # tap strips 1 um high (NBL.a)
@@ -148,117 +148,211 @@ def shapes_of(variant, layer):
 
 
 # ---- Conveyor floorplan ------------------------------------------------------
-# Rows from the bottom. Each row holds groups, each group sits on one tap
-# strip (VSS in the substrate, or its well's net) and lists its pieces from
-# the left. A piece is (device, fingers); ("dummy", device, fingers) is a copy
-# of that device's finger with every terminal on the group's tap net. Tracks
-# are the channel's M2 lines above the row, from the bottom.
+# Rows from the bottom, each ending at the trunks on the right. A row holds
+# groups, and each group sits on one tap strip (VSS in the substrate, or its
+# well's net). A piece is (device, fingers), and ("dummy", device, fingers)
+# copies that device's finger with every terminal on the tap net. A stack
+# piles long-channel units upward, with M2 lines at the listed x (from the
+# unit's left diffusion edge) and a tap column at its right. Tracks are the
+# M2 lines of the channel above the row, from the bottom, and "" leaves a
+# track free to keep signal lines apart.
 
-X_SINKS = ["xs4", "xz4", "xz4", "xs4", "xs4", "xz4", "xz4", "xs4"]
+SINK_LINES = {"T4": -4.2, "T3": -3.6, "T2": -3.0, "T1": -2.4, "T0": -1.8, "TB": -1.2,
+              "VSS": 0.15, "X": 4.9, "Z": 8.1}
+SINKS_LEFT = ["xs4", "xz4", "xz4", "xs4", "xs3", "xz3", "xsb", "xzb", "xs2", "xz2", "xs1",
+              "xz4", "xs4", "xs4", "xz4", "xz3", "xs3", "xzb", "xsb"]
+SINKS_RIGHT = ["xz4", "xs4", "xs4", "xz4", "xz3", "xs3", "xzb", "xsb", "xz2", "xs2", "xz1",
+               "xs0", "xz0", "xs4", "xz4", "xz4", "xs4", "xs3", "xz3"]
+
+
+def sink_stack(names):
+    units = [(name, 1 if name in ("xs0", "xz0") else 2) for name in names]
+    units = [("dummy", "xs4", 2)] + units + [("dummy", "xs4", 2)]
+    return {"stack": units, "lines": SINK_LINES}
+
+
 ROWS = [
-    {"kind": "n", "tracks": ["VSS", "YF", "TB"], "groups": [("VSS", [
-        ("dummy", "xrsnk", 1)] + [("xrsnk", 2)] * 7 + [("dummy", "xrsnk", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "YF", "TB"], "groups": [("VSS", [
-        ("dummy", "xrsnk", 1)] + [("xrsnk", 2)] * 7 + [("dummy", "xrsnk", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "YF", "TB"], "groups": [("VSS", [
-        ("dummy", "xrsnk", 1)] + [("xrsnk", 2)] * 8 + [("dummy", "xrsnk", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "X", "Z", "T4"], "groups": [("VSS", [
-        ("dummy", "xs4", 1)] + [(name, 2) for name in X_SINKS] + [("dummy", "xs4", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "X", "Z", "T4"], "groups": [("VSS", [
-        ("dummy", "xs4", 1)] + [(name, 2) for name in X_SINKS] + [("dummy", "xs4", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "X", "Z", "T3"], "groups": [("VSS", [
-        ("dummy", "xs3", 1)] + [(name.replace("4", "3"), 2) for name in X_SINKS]
-        + [("dummy", "xs3", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "X", "Z", "T2", "TB"], "groups": [("VSS", [
-        ("dummy", "xs2", 1), ("xs2", 2), ("xz2", 2), ("xz2", 2), ("xs2", 2),
-        ("xsb", 2), ("xzb", 2), ("xzb", 2), ("xsb", 2), ("dummy", "xs2", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "X", "Z", "TB", "T1", "T0", "NA", "NB", "VBN", "NDA", "G", "VBCN"],
+    {"kind": "n",
+     "tracks": ["VSS", "TB", "T0", "T1", "T2", "T3", "T4", "", "X", "", "Z", "", "YF"],
      "groups": [("VSS", [
-        ("dummy", "xsb", 1), ("xsb", 2), ("xzb", 2), ("xs1", 2), ("xz1", 2), ("xz0", 1),
-        ("xs0", 1), ("dummy", "xsb", 1), ("xfa", 1), ("xfb", 1), ("xca", 1), ("xcb", 1)])]},
-    {"kind": "n", "tracks": ["VSS", "VDD", "YF", "G", "X", "D", "D4", "D3", "D2", "D1", "D0"],
+         sink_stack(SINKS_LEFT), sink_stack(SINKS_RIGHT),
+         {"stack": [("dummy", "xrsnk", 2)] + [("xrsnk", 2)] * 22 + [("dummy", "xrsnk", 2)],
+          "lines": {"TB": -1.2, "VSS": 0.15, "YF": 4.9}}])]},
+    {"kind": "n",
+     "tracks": ["VSS", "VBN", "D0", "D1", "D2", "D3", "D4", "", "D", "", "X", "", "VDD", "", "G", "",
+                "YF", "", "NA", "VBCN", "NB", "", "NDA"],
      "groups": [("VSS", [
-        ("dummy", "xf0", 1), ("xrep", 11), ("xrep", 11),
-        ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
-        ("xfb0", 2), ("xf1", 2), ("xf0", 1), ("xfb0", 2),
-        ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
-        ("xfb0", 2), ("xrep", 11), ("xrep", 11), ("dummy", "xf0", 1)])]},
-    {"kind": "p", "tracks": ["VDD", "VBP", "S1", "S2", "PA", "PB", "NDA", "VBCP", "G", "D", "Z"],
+         ("dummy", "xf0", 1), ("xrep", 11), ("xrep", 11),
+         ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
+         ("xfb0", 2), ("xf1", 2), ("xf0", 1), ("xfb0", 2),
+         ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
+         ("xfb0", 2), ("xrep", 11), ("xrep", 11), ("dummy", "xf0", 1),
+         ("xfa", 1), ("xca", 1), ("xcb", 1), ("xfb", 1)])]},
+    {"kind": "p",
+     "tracks": ["VDD", "VBP", "S1", "S2", "PA", "PB", "VBCP", "NDA", "", "G", "", "D", "", "Z"],
      "groups": [("VDD", [
-        ("xtail1", 1), ("xtail2", 1), ("xma", 1), ("xmb", 1), ("xpca", 1), ("xpcb", 1),
-        ("dummy", "xzd", 1), ("xzd", 1), ("xzm", 1), ("xzm", 1), ("xzd", 1), ("dummy", "xzd", 1)])]},
-    {"kind": "p", "tracks": ["S1", "S2", "NA", "NB", "Y1", "Y2", "Y3", "YF"],
+         ("xtail1", 1), ("xtail2", 1), ("xma", 1), ("xmb", 1), ("xpca", 1), ("xpcb", 1),
+         ("dummy", "xzd", 1), ("xzd", 1), ("xzm", 1), ("xzm", 1), ("xzd", 1), ("dummy", "xzd", 1)])]},
+    {"kind": "p",
+     "tracks": ["S1", "S2", "NA", "NB", "", "Y1", "", "Y2", "", "Y3", "", "YF"],
      "groups": [("S1", [("xy1", 1), ("xy2", 1), ("xy2", 1), ("xy1", 1)]),
                 ("S2", [("xy3", 1), ("xyf", 1), ("xyf", 1), ("xy3", 1)])]},
-    {"kind": "p", "tracks": ["D", "D0", "D1", "D2", "D3", "D4", "CB0", "CB1", "CB2", "CB3", "CB4"],
+    {"kind": "p",
+     "tracks": ["D", "D0", "D1", "D2", "D3", "D4", "CB0", "CB1", "CB2", "CB3", "CB4"],
      "groups": [("D", [("xsw0", 1), ("xsw1", 1), ("xsw2", 1), ("xsw3", 1), ("xsw4", 2)])]},
 ]
 
-# M3 trunks at the right of the rows, from the left. Every port has one, and
-# so has every inner net that more than one row uses.
-TRUNKS = ["Y1", "Y2", "Y3", "X", "Z", "VBP", "VBCP", "VBN", "VBCN", "TB",
+# M3 trunks at the right of the rows, from the left, "" for a free pitch.
+# Every port has one, and so has every inner net that more than one row uses.
+TRUNKS = ["Y1", "VBP", "Y2", "VBCP", "Y3", "VBN", "X", "VBCN", "Z", "TB",
           "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4",
-          "VDD", "VSS", "G", "YF", "D", "D0", "D1", "D2", "D3", "D4",
+          "VSS", "G", "VDD", "YF", "", "D", "D0", "D1", "D2", "D3", "D4",
           "NA", "NB", "NDA", "S1", "S2"]
+
+
+def all_pieces():
+    for row in ROWS:
+        for _, pieces in row["groups"]:
+            for piece in pieces:
+                for unit in (piece["stack"] if isinstance(piece, dict) else [piece]):
+                    yield unit
 
 
 def fingers_total():
     counts = {}
-    for row in ROWS:
-        for _, pieces in row["groups"]:
-            for piece in pieces:
-                if piece[0] != "dummy":
-                    counts[piece[0]] = counts.get(piece[0], 0) + piece[1]
+    for unit in all_pieces():
+        if unit[0] != "dummy":
+            counts[unit[0]] = counts.get(unit[0], 0) + unit[1]
     return counts
 
 
 # ---- Device pieces -----------------------------------------------------------
 
-def finger_size(name, total):
-    device = DDCC[name]
-    width = microns(device["params"]["w"])
-    length = microns(device["params"]["l"])
-    finger = snap(width / total)
-    if abs(finger * total - width) > 0.01 * width:
-        raise SystemExit("allpass.py: %s w=%g does not split into %d fingers" % (name, width, total))
+def finger_size(name, totals):
+    params = DDCC[name]["params"]
+    width, length = microns(params["w"]), microns(params["l"])
+    fingers = int(params.get("ng", "1"))
+    if fingers > 1 and totals[name] != fingers:
+        raise SystemExit("allpass.py: %s has ng=%d in the schematic, %d fingers placed"
+                         % (name, fingers, totals[name]))
+    finger = snap(width / totals[name])
+    if abs(finger * totals[name] - width) > 0.005 * width:
+        raise SystemExit("allpass.py: %s w=%gu does not split into %d fingers" % (name, width, totals[name]))
     return finger, length
 
 
-def draw_piece(cell, piece, tap_net, x, y, totals):
-    if piece[0] == "dummy":
-        _, name, fingers = piece
-        finger, length = finger_size(name, totals[name])
+def place_unit(cell, unit, tap_net, x, y, totals):
+    if unit[0] == "dummy":
+        _, name, fingers = unit
         nets = {"d": tap_net, "g": tap_net, "s": tap_net}
     else:
-        name, fingers = piece
-        finger, length = finger_size(name, totals[name])
+        name, fingers = unit
         d, g, s, _ = DDCC[name]["nodes"]
         nets = {"d": d, "g": g, "s": s}
+    finger, length = finger_size(name, totals)
     kind = "pmos" if "pmos" in DDCC[name]["model"] else "nmos"
     params = {"w": "%.3fu" % (finger * fingers), "l": "%.3fu" % length, "ng": str(fingers)}
-    x = x + GATE_SIDE
     variant = pcell(cell, kind, params, x, y)
-    columns = shapes_of(variant, "Metal1")
-    fingers_poly = shapes_of(variant, "GatPoly")
-    activ_top = max(b[3] for b in shapes_of(variant, "Activ"))
-    terminals = []
-    for index, column in enumerate(columns):
-        net = nets["s"] if index % 2 == 0 else nets["d"]
-        terminals.append((net, x + (column[0] + column[2]) / 2, y + column[3]))
+    columns = [((c[0] + c[2]) / 2 + x, c[3] + y, nets["s"] if index % 2 == 0 else nets["d"])
+               for index, c in enumerate(shapes_of(variant, "Metal1"))]
+    poly = [(p[0] + x, p[2] + x, p[3] + y) for p in shapes_of(variant, "GatPoly")]
+    activ_top = max(b[3] for b in shapes_of(variant, "Activ")) + y
+    return variant, columns, poly, activ_top, nets["g"]
 
-    # gate bar above the fingers, contact at its left end
-    bar_bottom = y + activ_top + 0.2
+
+def draw_piece(cell, piece, tap_net, x, y, totals):
+    # Gate bar above the fingers with its contact at the left end, and each
+    # source and drain column rising to the channel.
+    x = x + GATE_SIDE
+    variant, columns, poly, activ_top, gate_net = place_unit(cell, piece, tap_net, x, y, totals)
+    terminals = [(net, cx, top, "m1") for cx, top, net in columns]
+    bar_bottom = activ_top + 0.2
     bar_top = bar_bottom + 0.3
-    for poly in fingers_poly:
-        box(cell, "GatPoly", x + poly[0], y + poly[3] - 0.01, x + poly[2], bar_bottom + 0.01)
+    for left, right, top in poly:
+        box(cell, "GatPoly", left, top - 0.01, right, bar_bottom + 0.01)
     gate_x = x - 0.37
-    box(cell, "GatPoly", gate_x - 0.15, bar_bottom, x + fingers_poly[-1][2], bar_top)
+    box(cell, "GatPoly", gate_x - 0.15, bar_bottom, poly[-1][1], bar_top)
     gate_y = (bar_bottom + bar_top) / 2
     square(cell, "Cont", gate_x, gate_y, 0.08)
     box(cell, "Metal1", gate_x - 0.08, gate_y - 0.13, gate_x + 0.08, gate_y + 0.13)
-    terminals.append((nets["g"], gate_x, gate_y + 0.13))
-    right = x + variant.dbbox().right
-    return terminals, right, bar_top
+    terminals.append((gate_net, gate_x, gate_y + 0.13, "m1"))
+    return terminals, x + variant.dbbox().right, bar_top
+
+
+def draw_stack(cell, stack, tap_net, x, y, totals):
+    # Units 1.3 um apart. Each finger gets a poly tab with a contact above its
+    # left end, and one M1 stub joins the tabs to the gate's line on the left.
+    lines = stack["lines"]
+    x = x - min(lines.values()) + 0.4
+    spans = {}
+    right = x
+    unit_y = y
+    for unit in stack["stack"]:
+        variant, columns, poly, activ_top, gate_net = place_unit(cell, unit, tap_net, x, unit_y, totals)
+        right = max(right, x + variant.dbbox().right)
+        middle = (unit_y + activ_top) / 2
+        gate_y = activ_top + 0.37
+        for left, _, top in poly:
+            box(cell, "GatPoly", left, top - 0.01, left + 0.3, activ_top + 0.55)
+            square(cell, "Cont", left + 0.15, gate_y, 0.08)
+            box(cell, "Metal1", left + 0.07, gate_y - 0.13, left + 0.23, gate_y + 0.13)
+        gate_line = x + lines[gate_net]
+        box(cell, "Metal1", gate_line, gate_y - 0.13, poly[-1][0] + 0.23, gate_y + 0.13)
+        via1(cell, gate_line, gate_y)
+        spans.setdefault(gate_net, []).append(gate_y)
+        for cx, _, net in columns:
+            if net == tap_net and cx > x + 1.0:
+                box(cell, "Metal1", cx - 0.08, middle - 0.145, x + variant.dbbox().right + 0.9, middle + 0.145)
+                continue
+            line = x + lines[net]
+            box(cell, "Metal1", min(cx, line) - 0.17, middle - 0.145, max(cx, line) + 0.17, middle + 0.145)
+            via1(cell, line, middle)
+            spans.setdefault(net, []).append(middle)
+        unit_y += 1.3
+    top = unit_y - 1.3 + 1.0
+    for net, ys in spans.items():
+        line = x + lines[net]
+        box(cell, "Metal2", line - WIRE / 2, min(ys) - 0.2, line + WIRE / 2, top + 0.4)
+        via2(cell, line, top + 0.25)
+    tap_x = right + 0.6
+    pcell(cell, "ptap1", {"w": "1u", "l": "%.3fu" % (top - y + 0.4)}, tap_x, y - 0.4)
+    terminals = [(net, x + lines[net], top + 0.25, "m3") for net in spans]
+    terminals.append((tap_net, tap_x + 0.5, top - 0.5, "m1"))
+    return terminals, tap_x + 1.0, top + 0.4
+
+
+def draw_row(row, totals):
+    # One row in its own cell from x = 0, with its terminals for the channel.
+    kind = row["kind"]
+    cell = layout.create_cell("ddcc_row%d" % ROWS.index(row))
+    device_y = TAP_HEIGHT + TAP_GAP[kind]
+    x = 0.0
+    terminals = []
+    row_top = device_y
+    for tap_net, pieces in row["groups"]:
+        left = x
+        tops = []
+        stacked = False
+        for piece in pieces:
+            if isinstance(piece, dict):
+                found, right, top = draw_stack(cell, piece, tap_net, x, device_y, totals)
+                stacked = True
+            else:
+                found, right, top = draw_piece(cell, piece, tap_net, x, device_y, totals)
+            terminals += found
+            tops.append(top)
+            x = right + PIECE_GAP
+        right = x - PIECE_GAP
+        strip_right = right + 1.0
+        tap = "ptap1" if kind == "n" else "ntap1"
+        if not stacked:
+            pcell(cell, tap, {"w": "%.3fu" % (strip_right - left), "l": "%.3fu" % TAP_HEIGHT}, left, 0)
+            terminals.append((tap_net, right + 0.6, 0.9, "m1"))
+        if kind == "p":
+            box(cell, "NWell", left - 0.3, -0.3, strip_right + 0.3, max(tops) + 0.1)
+        row_top = max(row_top, max(tops))
+        x = strip_right + (GROUP_GAP if kind == "p" else PIECE_GAP)
+    return cell, terminals, x, row_top
 
 
 # ---- Conveyor cell -----------------------------------------------------------
@@ -266,58 +360,39 @@ def draw_piece(cell, piece, tap_net, x, y, totals):
 def draw_ddcc():
     cell = layout.create_cell("ddcc")
     totals = fingers_total()
-    for name, device in DDCC.items():
+    for name in DDCC:
         if name not in totals:
             raise SystemExit("allpass.py: %s is not placed" % name)
-    channel_tracks = []          # (net, y, [x of terminals])
-    y = 0.0
-    rights = []
-    for row in ROWS:
-        kind = row["kind"]
-        tap_y = y
-        device_y = y + TAP_HEIGHT + TAP_GAP[kind]
-        x = 0.0
-        row_terminals = []
-        row_top = device_y
-        for tap_net, pieces in row["groups"]:
-            left = x
-            tops = []
-            for piece in pieces:
-                terminals, right, top = draw_piece(cell, piece, tap_net, x, device_y, totals)
-                row_terminals += terminals
-                tops.append(top)
-                x = right + PIECE_GAP
-            right = x - PIECE_GAP
-            strip_right = right + 1.0
-            tap = "ptap1" if kind == "n" else "ntap1"
-            pcell(cell, tap, {"w": "%.3fu" % (strip_right - left), "l": "%.3fu" % TAP_HEIGHT}, left, tap_y)
-            riser_x = right + 0.6
-            row_terminals.append((tap_net, riser_x, tap_y + 0.9))
-            if kind == "p":
-                box(cell, "NWell", left - 0.3, tap_y - 0.3, strip_right + 0.3, max(tops) + 0.1)
-            row_top = max(row_top, max(tops))
-            x = strip_right + (GROUP_GAP if kind == "p" else PIECE_GAP)
-        rights.append(x)
+    rows = [draw_row(row, totals) for row in ROWS]
+    row_right = max(width for _, _, width, _ in rows)
+    trunk_x0 = row_right + 1.0
+    trunk_x = {net: trunk_x0 + index * TRACK for index, net in enumerate(TRUNKS) if net}
 
-        # channel above the row
-        base = row_top + 0.5
-        track_y = {net: base + 0.25 + index * TRACK for index, net in enumerate(row["tracks"])}
-        for net, tx, ty in row_terminals:
+    channel_tracks = []          # (net, y, x left, x right)
+    y = 0.0
+    for row, (row_cell, terminals, width, row_top) in zip(ROWS, rows):
+        shift = row_right - width
+        cell.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(snap(shift), snap(y))))
+        base = y + row_top + 0.5
+        track_y = {net: base + 0.25 + index * TRACK for index, net in enumerate(row["tracks"]) if net}
+        for net, tx, ty, layer in terminals:
+            tx, ty = tx + shift, ty + y
             if net not in track_y:
                 raise SystemExit("allpass.py: net %s has no track in row %d" % (net, ROWS.index(row)))
-            box(cell, "Metal1", tx - STUB / 2, ty - 0.05, tx + STUB / 2, track_y[net])
-            via1(cell, tx, track_y[net])
-        for net in row["tracks"]:
-            xs = [tx for n, tx, _ in row_terminals if n == net]
+            if layer == "m1":
+                box(cell, "Metal1", tx - STUB / 2, ty - 0.05, tx + STUB / 2, track_y[net])
+                via1(cell, tx, track_y[net])
+            else:
+                box(cell, "Metal3", tx - WIRE / 2, ty - 0.15, tx + WIRE / 2, track_y[net] + 0.15)
+                via2(cell, tx, track_y[net])
+        for net in track_y:
+            xs = [tx + shift for n, tx, _, _ in terminals if n == net]
             if not xs:
                 raise SystemExit("allpass.py: track %s of row %d is unused" % (net, ROWS.index(row)))
             channel_tracks.append((net, track_y[net], min(xs), max(xs)))
-        height = max(len(row["tracks"]) * TRACK + 0.5, CHANNEL_MIN[kind])
+        height = max(len(row["tracks"]) * TRACK + 0.5, CHANNEL_MIN[row["kind"]])
         y = base + height + 0.5
 
-    # trunks at the right
-    trunk_x0 = max(rights) + 1.5
-    trunk_x = {net: trunk_x0 + index * TRACK for index, net in enumerate(TRUNKS)}
     top = y + 0.5
     spans = {}
     for net, ty, x_left, x_right in channel_tracks:
@@ -329,29 +404,30 @@ def draw_ddcc():
             raise SystemExit("allpass.py: net %s spans rows and has no trunk" % net)
         else:
             box(cell, "Metal2", x_left - 0.2, ty - WIRE / 2, max(x_right + 0.2, x_left + 1.0), ty + WIRE / 2)
-    for net in TRUNKS:
+    for net, x in trunk_x.items():
         ys = spans.get(net)
         if not ys:
             raise SystemExit("allpass.py: trunk %s meets no track" % net)
         high = top if net in DDCC_PORTS else max(ys) + 0.15
-        box(cell, "Metal3", trunk_x[net] - WIRE / 2, min(ys) - 0.15, trunk_x[net] + WIRE / 2, high)
+        box(cell, "Metal3", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, high)
     ports = {net: trunk_x[net] for net in DDCC_PORTS}
-    return cell, ports, top, trunk_x[TRUNKS[-1]] + 0.5
+    return cell, ports, top, max(trunk_x.values()) + 0.5
 
 
 ddcc, DDCC_PORT_X, DDCC_TOP, DDCC_WIDTH = draw_ddcc()
+
 
 # ---- Section -----------------------------------------------------------------
 # ddcc2, ddcc3 and ddcc1 from the left. C1 and R1z sit at the left end, away
 # from the squarers, which take I and Q at the right end.
 
 ORDER = ["xddcc2", "xddcc3", "xddcc1"]
-BUSES = ["VSS", "VDD", "VC", "I", "Q", "J", "VBP", "VBCP", "VBN", "VBCN", "TB",
-         "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4"]
+BUSES = ["VC", "", "VDD", "I", "", "VBP", "Q", "", "VBCP", "J", "", "VSS", "VBN", "VBCN",
+         "TB", "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4"]
 
 top = layout.create_cell("allpass")
-bus_y = {net: DDCC_TOP + 1.5 + index * TRACK for index, net in enumerate(BUSES)}
-bus_x = {net: [] for net in BUSES}
+bus_y = {net: DDCC_TOP + 1.5 + index * TRACK for index, net in enumerate(BUSES) if net}
+bus_x = {net: [] for net in bus_y}
 for index, name in enumerate(ORDER):
     offset = index * (DDCC_WIDTH + CELL_GAP)
     top.insert(pya.DCellInstArray(ddcc.cell_index(), pya.DTrans(snap(offset), 0)))
@@ -381,7 +457,7 @@ stack(top, terminal_x, upper_y, 1, 6)
 
 cap_width, cap_length = microns(cap["w"]), microns(cap["l"])
 cap_x = res_x - 4.0 - cap_width - 0.6
-cap_y = bus_y["VSS"] - 0.3
+cap_y = bus_y["VC"] - 0.3
 if upper_y + 0.82 > cap_y + cap_length - 0.03:
     raise SystemExit("allpass.py: R1z reaches above C1")
 pcell(top, "cmim", {"w": cap["w"], "l": cap["l"]}, cap_x, cap_y)
@@ -392,7 +468,7 @@ bus_x["VSS"].append(cap_x + 0.2)
 
 # ---- Buses and port labels ---------------------------------------------------
 
-for net in BUSES:
+for net in bus_y:
     xs = bus_x[net]
     if not xs:
         raise SystemExit("allpass.py: bus %s meets nothing" % net)
@@ -401,7 +477,7 @@ for net in BUSES:
         x = min(xs) + 0.1
         box(top, "Metal4.pin", x - 0.3, bus_y[net] - WIRE / 2, x + 0.3, bus_y[net] + WIRE / 2)
         top.shapes(LAYER["Metal4.text"]).insert(pya.DText(net, pya.DTrans(snap(x), snap(bus_y[net]))))
-missing = [port for port in ALLPASS_PORTS if port not in BUSES]
+missing = [port for port in ALLPASS_PORTS if port not in bus_y]
 if missing:
     raise SystemExit("allpass.py: ports without a bus: %s" % " ".join(missing))
 
