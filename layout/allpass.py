@@ -179,32 +179,31 @@ ROWS = [
          {"stack": [("dummy", "xrsnk", 2)] + [("xrsnk", 2)] * 22 + [("dummy", "xrsnk", 2)],
           "lines": {"TB": -1.2, "VSS": 0.15, "YF": 4.9}}])]},
     {"kind": "n",
-     "tracks": ["VSS", "VBN", "D0", "D1", "D2", "D3", "D4", "", "D", "", "X", "", "VDD", "", "G", "",
-                "YF", "", "NA", "VBCN", "NB", "", "NDA"],
+     "tracks": ["G", "", "X", "", "YF", "", "VDD", "D4", "D3", "D2", "D1", "D0", "", "D", "",
+                "VSS", "VBN", "NA", "VBCN", "NB", "", "NDA"],
      "groups": [("VSS", [
-         ("dummy", "xf0", 1), ("xrep", 11), ("xrep", 11),
-         ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
-         ("xfb0", 2), ("xf1", 2), ("xf0", 1), ("xfb0", 2),
-         ("xf4", 2), ("xf3", 2), ("xf4", 2), ("xf2", 2), ("xf4", 2), ("xf3", 2), ("xf4", 2),
-         ("xfb0", 2), ("xrep", 11), ("xrep", 11), ("dummy", "xf0", 1),
-         ("xfa", 1), ("xca", 1), ("xcb", 1), ("xfb", 1)])]},
+         ("xfa", 1), ("xca", 1), ("xfb", 1), ("dummy", "xf0", 1), ("xrep", 22),
+         ("xf4", 8), ("xf3", 4), ("xf2", 2), ("xfb0", 3), ("xf1", 2), ("xf0", 1),
+         ("xfb0", 3), ("xf2", 2), ("xf3", 4), ("xf4", 8),
+         ("xrep", 22), ("dummy", "xf0", 1), ("xcb", 1)])]},
     {"kind": "p",
-     "tracks": ["VDD", "VBP", "S1", "S2", "PA", "PB", "VBCP", "NDA", "", "G", "", "D", "", "Z"],
+     "tracks": ["D", "D0", "D1", "D2", "D3", "D4", "CB0", "CB1", "CB2", "CB3", "CB4"],
+     "groups": [("D", [("xsw0", 1), ("xsw1", 1), ("xsw2", 1), ("xsw3", 1), ("xsw4", 2)])]},
+    {"kind": "p",
+     "tracks": ["G", "", "VDD", "VBP", "S1", "S2", "PA", "PB", "VBCP", "NDA", "", "D", "", "Z"],
      "groups": [("VDD", [
-         ("xtail1", 1), ("xtail2", 1), ("xma", 1), ("xmb", 1), ("xpca", 1), ("xpcb", 1),
-         ("dummy", "xzd", 1), ("xzd", 1), ("xzm", 1), ("xzm", 1), ("xzd", 1), ("dummy", "xzd", 1)])]},
+         ("xtail1", 1), ("xtail2", 1), ("xma", 1), ("xmb", 1), ("xpca", 1),
+         ("dummy", "xzd", 1), ("xzd", 1), ("xzm", 1), ("xzm", 1), ("xzd", 1), ("dummy", "xzd", 1),
+         ("xpcb", 1)])]},
     {"kind": "p",
      "tracks": ["S1", "S2", "NA", "NB", "", "Y1", "", "Y2", "", "Y3", "", "YF"],
      "groups": [("S1", [("xy1", 1), ("xy2", 1), ("xy2", 1), ("xy1", 1)]),
                 ("S2", [("xy3", 1), ("xyf", 1), ("xyf", 1), ("xy3", 1)])]},
-    {"kind": "p",
-     "tracks": ["D", "D0", "D1", "D2", "D3", "D4", "CB0", "CB1", "CB2", "CB3", "CB4"],
-     "groups": [("D", [("xsw0", 1), ("xsw1", 1), ("xsw2", 1), ("xsw3", 1), ("xsw4", 2)])]},
 ]
 
 # M3 trunks at the right of the rows, from the left, "" for a free pitch.
 # Every port has one, and so has every inner net that more than one row uses.
-TRUNKS = ["Y1", "VBP", "Y2", "VBCP", "Y3", "VBN", "X", "VBCN", "Z", "TB",
+TRUNKS = ["Y1", "VBP", "Y2", "VBCP", "Y3", "VBN", "", "X", "", "VBCN", "", "Z", "", "TB",
           "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4",
           "VSS", "G", "VDD", "YF", "", "D", "D0", "D1", "D2", "D3", "D4",
           "NA", "NB", "NDA", "S1", "S2"]
@@ -422,7 +421,7 @@ ddcc, DDCC_PORT_X, DDCC_TOP, DDCC_WIDTH = draw_ddcc()
 # from the squarers, which take I and Q at the right end.
 
 ORDER = ["xddcc2", "xddcc3", "xddcc1"]
-BUSES = ["VC", "", "VDD", "I", "", "VBP", "Q", "", "VBCP", "J", "", "VSS", "VBN", "VBCN",
+BUSES = ["VC", "", "", "VDD", "", "I", "", "VBP", "Q", "", "VBCP", "J", "", "VSS", "VBN", "VBCN",
          "TB", "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4"]
 
 top = layout.create_cell("allpass")
