@@ -47,6 +47,7 @@ xw270   ph270  0      cparasitic c=20f
 
 .control
 set num_threads=1
+option gmin=1e-10 rshunt=1e12
 op
 let i_offset_mv = (v(i) - v(vref))*1e3
 let q_offset_mv = (v(q) - v(vref))*1e3
