@@ -81,7 +81,7 @@ LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }.items()}
 LIBRARY = "SG13_dev"
 if pya.Library.library_by_name(LIBRARY) is None:
@@ -482,5 +482,17 @@ if missing:
 
 os.makedirs(OUT, exist_ok=True)
 layout.write(os.path.join(OUT, "allpass.gds"))
+
+# ---- Conveyor alone ----------------------------------------------------------
+# The conveyor is also written alone with its ports labelled at the trunk
+# tops, for its own checks. The labels go in after the section is written,
+# so the section carries labels in its top cell only.
+
+for port, x in DDCC_PORT_X.items():
+    box(ddcc, "Metal3.pin", x - WIRE / 2, DDCC_TOP - 0.6, x + WIRE / 2, DDCC_TOP)
+    ddcc.shapes(LAYER["Metal3.text"]).insert(pya.DText(port, pya.DTrans(snap(x), snap(DDCC_TOP - 0.3))))
+options = pya.SaveLayoutOptions()
+options.select_cell(ddcc.cell_index())
+layout.write(os.path.join(OUT, "ddcc.gds"), options)
 print("allpass.py: wrote %s, %.1f x %.1f um" % (os.path.join(OUT, "allpass.gds"),
                                                 top.dbbox().width(), top.dbbox().height()))
