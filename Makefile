@@ -18,7 +18,7 @@ setup:
 # command's own verdict is ignored and the bench's figures are printed.
 OSC_RUN = build/signoff/gauq.sim.osc/spec/osc
 
-osc: setup
+osc: setup layout
 	@mkdir -p build
 	-@signoff sim signoff/gauq.toml osc --corner tt --samples 0 --at code=16 -j 1 > build/osc-typical.log 2>&1
 	@cat $(OSC_RUN)/tt_code_16*/post.log 2>/dev/null | grep -E 'freq_mhz|quad_err_deg|spacing_deg|duty_pct' \
@@ -40,7 +40,7 @@ build/gds/allpass.gds: layout/allpass.py cells/allpass.spice cells/ddcc.spice
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	bash tests/run_signoff.sh $(CORES)
 
 test: pytest signoff

@@ -3,11 +3,9 @@
 * allpass.sp  All-pass section alone, driven and loaded as in the loop
 * ----------------------------------------------------------------------------
 
-.include cells/ddcc.spice
 .include cells/iref.spice
 .include cells/tdac.spice
 .include cells/squarer.spice
-.include cells/allpass.spice
 
 .param code = 31
 

@@ -3,7 +3,6 @@
 * osc.sp  Whole macro at one code, kicked near its final amplitude
 * ----------------------------------------------------------------------------
 
-.include cells/allpass.spice
 .include cells/gauq.spice
 
 * ---- Settings ---------------------------------------------------------------

@@ -3,7 +3,6 @@
 * spectrum.sp  Long steady record of I for its harmonics
 * ----------------------------------------------------------------------------
 
-.include cells/allpass.spice
 .include cells/gauq.spice
 
 * ---- Settings ---------------------------------------------------------------

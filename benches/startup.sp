@@ -3,7 +3,6 @@
 * startup.sp  Supply ramp, then EN, then the first run of valid cycles
 * ----------------------------------------------------------------------------
 
-.include cells/allpass.spice
 .include cells/gauq.spice
 
 .param code = 0
