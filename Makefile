@@ -36,14 +36,20 @@ build/gds/allpass.gds: layout/allpass.py cells/allpass.spice cells/ddcc.spice
 	@mkdir -p build/gds
 	klayout -zz -r layout/allpass.py -rd out=build/gds
 
+# The project's own check of LU.b and the wide-line spacing rules.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+rules: layout
+	$(KLAYOUT_PYTHON) layout/check_rules.py build/gds/allpass.gds
+
 # ---- Tests ------------------------------------------------------------------
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 signoff: setup layout
 	bash tests/run_signoff.sh $(CORES)
 
-test: pytest signoff
+test: pytest rules signoff
 
 clean:
 	rm -rf build
