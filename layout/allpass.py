@@ -260,8 +260,8 @@ def place_unit(cell, unit, tap_net, x, y, totals):
 
 
 def draw_piece(cell, piece, tap_net, x, y, totals):
-    # Gate bar above the fingers with its contact at the left end, and each
-    # source and drain column rising to the channel.
+    # Gate bar above the fingers, reaching left to the gate contact's place,
+    # and each source and drain column rising to the channel.
     x = x + GATE_SIDE
     variant, columns, poly, activ_top, gate_net = place_unit(cell, piece, tap_net, x, y, totals)
     terminals = [(net, cx, top, "m1") for cx, top, net in columns]
@@ -271,11 +271,16 @@ def draw_piece(cell, piece, tap_net, x, y, totals):
         box(cell, "GatPoly", left, top - 0.01, right, bar_bottom + 0.01)
     gate_x = x - 0.37
     box(cell, "GatPoly", gate_x - 0.15, bar_bottom, poly[-1][1], bar_top)
-    gate_y = (bar_bottom + bar_top) / 2
-    square(cell, "Cont", gate_x, gate_y, 0.08)
-    box(cell, "Metal1", gate_x - 0.08, gate_y - 0.13, gate_x + 0.08, gate_y + 0.13)
-    terminals.append((gate_net, gate_x, gate_y + 0.13, "m1"))
-    return terminals, x + variant.dbbox().right, bar_top
+    gate = {"net": gate_net, "x": gate_x, "left": gate_x - 0.15, "right": poly[-1][1],
+            "bottom": bar_bottom, "top": bar_top}
+    return terminals, x + variant.dbbox().right, bar_top, gate
+
+
+def gate_contact(cell, gate):
+    gate_y = (gate["bottom"] + gate["top"]) / 2
+    square(cell, "Cont", gate["x"], gate_y, 0.08)
+    box(cell, "Metal1", gate["x"] - 0.08, gate_y - 0.13, gate["x"] + 0.08, gate_y + 0.13)
+    return (gate["net"], gate["x"], gate_y + 0.13, "m1")
 
 
 def draw_stack(cell, stack, tap_net, x, y, totals):
@@ -332,15 +337,26 @@ def draw_row(row, totals):
         left = x
         tops = []
         stacked = False
+        # Neighbours with one gate net share one bar, with a single contact
+        # at the right end of the chain, which keeps the gate's wire short.
+        chain = None
         for piece in pieces:
             if isinstance(piece, dict):
                 found, right, top = draw_stack(cell, piece, tap_net, x, device_y, totals)
                 stacked = True
+                gate = None
             else:
-                found, right, top = draw_piece(cell, piece, tap_net, x, device_y, totals)
+                found, right, top, gate = draw_piece(cell, piece, tap_net, x, device_y, totals)
+            if chain and gate and chain["net"] == gate["net"] and abs(chain["bottom"] - gate["bottom"]) < 1e-6:
+                box(cell, "GatPoly", chain["right"], gate["bottom"], gate["left"], gate["top"])
+            elif chain:
+                terminals.append(gate_contact(cell, chain))
+            chain = gate
             terminals += found
             tops.append(top)
             x = right + PIECE_GAP
+        if chain:
+            terminals.append(gate_contact(cell, chain))
         right = x - PIECE_GAP
         strip_right = right + 1.0
         tap = "ptap1" if kind == "n" else "ntap1"
