@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORES  ?= $(shell nproc)
 
-.PHONY: setup osc pytest signoff test crossings recovery clean
+.PHONY: setup osc layout rules pytest signoff test crossings recovery clean
 
 # ---- Set-up -----------------------------------------------------------------
 setup:
@@ -18,31 +18,48 @@ setup:
 # command's own verdict is ignored and the bench's figures are printed.
 OSC_RUN = build/signoff/gauq.sim.osc/spec/osc
 
-osc: setup
+osc: setup layout
 	@mkdir -p build
 	-@signoff sim signoff/gauq.toml osc --corner tt --samples 0 --at code=16 -j 1 > build/osc-typical.log 2>&1
 	@cat $(OSC_RUN)/tt_code_16*/post.log 2>/dev/null | grep -E 'freq_mhz|quad_err_deg|spacing_deg|duty_pct' \
 	  || { cat build/osc-typical.log; echo "osc: no figures"; exit 1; }
 	@grep -h '^power_uw' $(OSC_RUN)/tt_code_16*/run.log
 
+# ---- Layout -----------------------------------------------------------------
+# The all-pass section is drawn from the kit's PCells into build/gds.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/allpass.gds
+
+build/gds/allpass.gds: layout/allpass.py cells/allpass.spice cells/ddcc.spice
+	@mkdir -p build/gds
+	klayout -zz -r layout/allpass.py -rd out=build/gds
+
+# The project's own check of LU.b and the wide-line spacing rules.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+rules: layout
+	$(KLAYOUT_PYTHON) layout/check_rules.py build/gds/allpass.gds
+
 # ---- Tests ------------------------------------------------------------------
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	bash tests/run_signoff.sh $(CORES)
 
-test: pytest signoff
+test: pytest rules signoff
 
 # ---- Runs outside CI ---------------------------------------------------------
 # Each writes the table that signoff leaves, failures too, and keeps going on a
 # missed row so the table is complete.
-crossings: setup
+crossings: setup layout
 	@mkdir -p build
 	-signoff run benches/crossings.toml -j $(CORES) 2>&1 | tee build/crossings.log
 	cp build/signoff/crossings/spec/table.md build/crossings.md
 
-recovery: setup
+recovery: setup layout
 	@mkdir -p build
 	-signoff run benches/recovery.toml -j $(CORES) 2>&1 | tee build/recovery.log
 	cp build/signoff/recovery/spec/table.md build/recovery.md
