@@ -3,7 +3,6 @@
 * recover_code.sp  Start at {code}, step to 31 - {code} while running
 * ----------------------------------------------------------------------------
 
-.include cells/allpass.spice
 .include cells/gauq.spice
 
 .param code = 0

@@ -3,7 +3,6 @@
 * recover_en.sp  EN low for 1 us while running, at {code}
 * ----------------------------------------------------------------------------
 
-.include cells/allpass.spice
 .include cells/gauq.spice
 
 .param code = 16

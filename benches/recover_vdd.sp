@@ -3,7 +3,6 @@
 * recover_vdd.sp  VDD ramps over 100 us with EN tied high, at {code}
 * ----------------------------------------------------------------------------
 
-.include cells/allpass.spice
 .include cells/gauq.spice
 
 .param code = 16
