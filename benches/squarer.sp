@@ -5,38 +5,35 @@
 
 
 * ---- Stimulus settings --------------------------------------------------------
-* The mean of IN follows VREF of the oscillator at each corner supply (0.23,
-* 0.35 and 0.51 V at 1.08, 1.2 and 1.32 V). Run 1 uses these values and the
-* control block changes them for runs 2 and 3.
-.param inmean  = {vdd < 1.14 ? 0.23 : (vdd > 1.26 ? 0.51 : 0.35)}
+* IN swings about the real VREF of iref and tdac at the corner. Run 1 uses
+* these values and the control block changes them for runs 2 and 3.
+.param code    = 16
 .param inamp   = 0.06
 .param fin     = 2.1e6
 .param ton     = 1u
 .param phase   = 0
 .param enstart = 0
 .csparam vdd    = {vdd}
-.csparam inmean = {inmean}
 .csparam inamp  = {inamp}
 
 * ---- Supplies and bias ------------------------------------------------------
-* The bias diode has its own supply, so the squarer's current is read alone.
-vdd     vdd    0     {vdd}
-vddb    vddb   0     {vdd}
-xbias   vbc    vbc   vddb  vddb  sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-ibias   vbc    0     1u
+* The bias blocks run from their own supply, so the squarer's current is read
+* alone from vsq.
+.include benches/bias_harness.inc
+vsq     vsq    0     {vdd}
 
-* ---- Input through 10 kOhm --------------------------------------------------
-vsrc    src    0     sin({inmean} {inamp} {fin} 0 0 {phase})
+* ---- Input through 10 kOhm, about VREF --------------------------------------
+vsrc    src    vref  sin(0 {inamp} {fin} 0 0 {phase})
 rsrc    src    in    10k
 
 * ---- Enable through a standard cell -------------------------------------------
-ven     enraw  0     pulse({enstart*vdd} {vdd} {ton} 2n 2n 1 2)
-xenbuf  en     enraw vdd   0     sg13g2_buf_1
+vensq   ensqr  0     pulse({enstart*vdd} {vdd} {ton} 2n 2n 1 2)
+xensq   ensq   ensqr vsq   0     sg13g2_buf_1
 
 * ---- Device and loads -----------------------------------------------------------
-xdut    in     en    vbc   out   outb  vdd   0     squarer
-xlo     outn   out   vdd   0     sg13g2_inv_1
-xlob    outbn  outb  vdd   0     sg13g2_inv_1
+xdut    in     ensq  vbc   out   outb  vsq   0     squarer
+xlo     outn   out   vsq   0     sg13g2_inv_1
+xlob    outbn  outb  vsq   0     sg13g2_inv_1
 xwo     out    0     cparasitic c=20f
 xwob    outb   0     cparasitic c=20f
 
@@ -48,11 +45,13 @@ let vmid = vdd/2
 * ---- Run 1: enable at 1 us, 2.1 MHz ---------------------------------------------
 * The comparator sees the buffer output against the reference, so the
 * reference error and its settling are read against the buffer output.
-save v(in) v(out) v(outb) v(xdut.ref) v(xdut.buf) i(vdd)
+save v(in) v(vref) v(out) v(outb) v(xdut.ref) v(xdut.buf) i(vsq)
 tran 0.5n 7.5u 0 1n
 let tper = 1/2.1e6
-let isup = -i(vdd)
+let isup = -i(vsq)
 let t0 = 7.5u - 2*tper
+let inmean = mean(v(vref))
+echo "vref_v = $&inmean"
 meas tran ioff avg isup from=0.5u to=1u
 meas tran ion avg isup from=6.5u to=7.5u
 meas tran hi1 avg v(out) from=$&t0 to=7.5u
@@ -99,11 +98,12 @@ alterparam fin = 7.8e6
 alterparam enstart = 1
 alterparam phase = -2.3
 reset
-save v(src) v(in) v(out) v(outb) i(vdd)
+save v(src) v(in) v(vref) v(out) v(outb) i(vsq)
 tran 0.05n 1.75u 0 0.1n
+let inmean = mean(v(vref))
 rusage everything
 let tper2 = 1/7.8e6
-let isup = -i(vdd)
+let isup = -i(vsq)
 let t0 = 7.25*tper2
 let t1 = 13.25*tper2
 meas tran ion2 avg isup from=$&t0 to=$&t1
