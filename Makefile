@@ -32,9 +32,14 @@ export KLAYOUT_PATH
 
 layout: build/gds/allpass.gds
 
+# The GDS files are checked afterwards as well, because klayout can end a
+# failed script with status 0.
 build/gds/allpass.gds: layout/allpass.py cells/allpass.spice cells/ddcc.spice
 	@mkdir -p build/gds
+	rm -f build/gds/allpass.gds build/gds/ddcc.gds
 	klayout -zz -r layout/allpass.py -rd out=build/gds
+	@test -s build/gds/allpass.gds && test -s build/gds/ddcc.gds \
+	  || { echo "layout: build/gds/allpass.gds or build/gds/ddcc.gds not written"; exit 1; }
 
 # The project's own check of LU.b and the wide-line spacing rules.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

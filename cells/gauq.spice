@@ -51,9 +51,9 @@ xwcb3  CB3    VSS  cparasitic c=20f
 xwcb4  CB4    VSS  cparasitic c=20f
 
 * ---- Conveyor inner wire loads ----------------------------------------------
-* Inner nodes are reached by hierarchical name, so the drawn cells carry no
-* estimated loads of their own. The all-pass group goes once the section is
-* simulated from its extracted layout.
+* Inner nodes are reached by hierarchical name, so the conveyor cell carries
+* no estimated loads of its own. The all-pass section is simulated from its
+* extracted layout and needs none.
 xwg4   xddcc4.G   VSS  cparasitic c=3f
 xwyf4  xddcc4.YF  VSS  cparasitic c=2f
 xwd4   xddcc4.D   VSS  cparasitic c=3f
@@ -64,21 +64,4 @@ xwyf5  xddcc5.YF  VSS  cparasitic c=2f
 xwd5   xddcc5.D   VSS  cparasitic c=3f
 xwna5  xddcc5.NA  VSS  cparasitic c=2f
 xwnb5  xddcc5.NB  VSS  cparasitic c=2f
-
-* ---- All-pass conveyor inner wire loads -------------------------------------
-xwg1   xap.xddcc1.G   VSS  cparasitic c=3f
-xwyf1  xap.xddcc1.YF  VSS  cparasitic c=2f
-xwd1   xap.xddcc1.D   VSS  cparasitic c=3f
-xwna1  xap.xddcc1.NA  VSS  cparasitic c=2f
-xwnb1  xap.xddcc1.NB  VSS  cparasitic c=2f
-xwg2   xap.xddcc2.G   VSS  cparasitic c=3f
-xwyf2  xap.xddcc2.YF  VSS  cparasitic c=2f
-xwd2   xap.xddcc2.D   VSS  cparasitic c=3f
-xwna2  xap.xddcc2.NA  VSS  cparasitic c=2f
-xwnb2  xap.xddcc2.NB  VSS  cparasitic c=2f
-xwg3   xap.xddcc3.G   VSS  cparasitic c=3f
-xwyf3  xap.xddcc3.YF  VSS  cparasitic c=2f
-xwd3   xap.xddcc3.D   VSS  cparasitic c=3f
-xwna3  xap.xddcc3.NA  VSS  cparasitic c=2f
-xwnb3  xap.xddcc3.NB  VSS  cparasitic c=2f
 .ends gauq

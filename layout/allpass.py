@@ -8,10 +8,19 @@
 
 import os
 import re
+import sys
 
 import pya
 
 OUT = globals().get("out", "build/gds")
+
+
+def fail(message):
+    # klayout -zz drops the text of a SystemExit and exits 0, so the message
+    # is printed here and the process ends at once with status 1.
+    sys.stderr.write("allpass.py: %s\n" % message)
+    sys.stderr.flush()
+    os._exit(1)
 
 # ---- Schematic values --------------------------------------------------------
 
@@ -85,7 +94,7 @@ LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
 }.items()}
 LIBRARY = "SG13_dev"
 if pya.Library.library_by_name(LIBRARY) is None:
-    raise SystemExit("allpass.py: PCell library SG13_dev missing (export KLAYOUT_PATH)")
+    fail("PCell library SG13_dev missing (export KLAYOUT_PATH)")
 
 
 def snap(value):
@@ -133,7 +142,7 @@ def stack(cell, x, y, low, high):
 def pcell(cell, name, params, x, y):
     variant = layout.create_cell(name, LIBRARY, params)
     if variant is None:
-        raise SystemExit("allpass.py: PCell %s %s not made" % (name, params))
+        fail("PCell %s %s not made" % (name, params))
     cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(snap(x), snap(y))))
     return variant
 
@@ -158,7 +167,7 @@ def shapes_of(variant, layer):
 # track free to keep signal lines apart.
 
 SINK_LINES = {"T4": -4.2, "T3": -3.6, "T2": -3.0, "T1": -2.4, "T0": -1.8, "TB": -1.2,
-              "VSS": 0.15, "X": 4.9, "Z": 8.1}
+              "VSS": 0.15, "X": 4.6, "Z": 5.8}
 SINKS_LEFT = ["xs4", "xz4", "xz4", "xs4", "xs3", "xz3", "xsb", "xzb", "xs2", "xz2", "xs1",
               "xz4", "xs4", "xs4", "xz4", "xz3", "xs3", "xzb", "xsb"]
 SINKS_RIGHT = ["xz4", "xs4", "xs4", "xz4", "xz3", "xs3", "xzb", "xsb", "xz2", "xs2", "xz1",
@@ -182,7 +191,7 @@ ROWS = [
      "tracks": ["G", "", "X", "", "YF", "", "VDD", "D4", "D3", "D2", "D1", "D0", "", "D", "",
                 "VSS", "VBN", "NA", "VBCN", "NB", "", "NDA"],
      "groups": [("VSS", [
-         ("xfa", 1), ("xca", 1), ("xfb", 1), ("dummy", "xf0", 1), ("xrep", 22),
+         ("xfa", 2), ("xca", 1), ("xfb", 2), ("dummy", "xf0", 1), ("xrep", 22),
          ("xf4", 8), ("xf3", 4), ("xf2", 2), ("xfb0", 3), ("xf1", 2), ("xf0", 1),
          ("xfb0", 3), ("xf2", 2), ("xf3", 4), ("xf4", 8),
          ("xrep", 22), ("dummy", "xf0", 1), ("xcb", 1)])]},
@@ -192,9 +201,9 @@ ROWS = [
     {"kind": "p",
      "tracks": ["G", "", "VDD", "VBP", "S1", "S2", "PA", "PB", "VBCP", "NDA", "", "D", "", "Z"],
      "groups": [("VDD", [
-         ("xtail1", 1), ("xtail2", 1), ("xma", 1), ("xmb", 1), ("xpca", 1),
+         ("xtail1", 4), ("xtail2", 4), ("xma", 2), ("xmb", 2), ("xpca", 8),
          ("dummy", "xzd", 1), ("xzd", 1), ("xzm", 1), ("xzm", 1), ("xzd", 1), ("dummy", "xzd", 1),
-         ("xpcb", 1)])]},
+         ("xpcb", 8)])]},
     {"kind": "p",
      "tracks": ["S1", "S2", "NA", "NB", "", "Y1", "", "Y2", "", "Y3", "", "YF"],
      "groups": [("S1", [("xy1", 1), ("xy2", 1), ("xy2", 1), ("xy1", 1)]),
@@ -232,11 +241,10 @@ def finger_size(name, totals):
     width, length = microns(params["w"]), microns(params["l"])
     fingers = int(params.get("ng", "1"))
     if fingers > 1 and totals[name] != fingers:
-        raise SystemExit("allpass.py: %s has ng=%d in the schematic, %d fingers placed"
-                         % (name, fingers, totals[name]))
+        fail("%s has ng=%d in the schematic, %d fingers placed" % (name, fingers, totals[name]))
     finger = snap(width / totals[name])
     if abs(finger * totals[name] - width) > 0.005 * width:
-        raise SystemExit("allpass.py: %s w=%gu does not split into %d fingers" % (name, width, totals[name]))
+        fail("%s w=%gu does not split into %d fingers" % (name, width, totals[name]))
     return finger, length
 
 
@@ -284,7 +292,7 @@ def gate_contact(cell, gate):
 
 
 def draw_stack(cell, stack, tap_net, x, y, totals):
-    # Units 1.3 um apart. Each finger gets a poly tab with a contact above its
+    # Units 1 um apart. Each finger gets a poly tab with a contact above its
     # left end, and one M1 stub joins the tabs to the gate's line on the left.
     lines = stack["lines"]
     x = x - min(lines.values()) + 0.4
@@ -312,8 +320,8 @@ def draw_stack(cell, stack, tap_net, x, y, totals):
             box(cell, "Metal1", min(cx, line) - 0.17, middle - 0.145, max(cx, line) + 0.17, middle + 0.145)
             via1(cell, line, middle)
             spans.setdefault(net, []).append(middle)
-        unit_y += 1.3
-    top = unit_y - 1.3 + 1.0
+        unit_y = activ_top + 1.0
+    top = activ_top + 0.7
     for net, ys in spans.items():
         line = x + lines[net]
         box(cell, "Metal2", line - WIRE / 2, min(ys) - 0.2, line + WIRE / 2, top + 0.4)
@@ -377,7 +385,7 @@ def draw_ddcc():
     totals = fingers_total()
     for name in DDCC:
         if name not in totals:
-            raise SystemExit("allpass.py: %s is not placed" % name)
+            fail("%s is not placed" % name)
     rows = [draw_row(row, totals) for row in ROWS]
     row_right = max(width for _, _, width, _ in rows)
     trunk_x0 = row_right + 1.0
@@ -393,7 +401,7 @@ def draw_ddcc():
         for net, tx, ty, layer in terminals:
             tx, ty = tx + shift, ty + y
             if net not in track_y:
-                raise SystemExit("allpass.py: net %s has no track in row %d" % (net, ROWS.index(row)))
+                fail("net %s has no track in row %d" % (net, ROWS.index(row)))
             if layer == "m1":
                 box(cell, "Metal1", tx - STUB / 2, ty - 0.05, tx + STUB / 2, track_y[net])
                 via1(cell, tx, track_y[net])
@@ -403,7 +411,7 @@ def draw_ddcc():
         for net in track_y:
             xs = [tx + shift for n, tx, _, _ in terminals if n == net]
             if not xs:
-                raise SystemExit("allpass.py: track %s of row %d is unused" % (net, ROWS.index(row)))
+                fail("track %s of row %d is unused" % (net, ROWS.index(row)))
             channel_tracks.append((net, track_y[net], min(xs), max(xs)))
         height = max(len(row["tracks"]) * TRACK + 0.5, CHANNEL_MIN[row["kind"]])
         y = base + height + 0.5
@@ -416,13 +424,13 @@ def draw_ddcc():
             via2(cell, trunk_x[net], ty)
             spans.setdefault(net, []).append(ty)
         elif sum(net in r["tracks"] for r in ROWS) > 1:
-            raise SystemExit("allpass.py: net %s spans rows and has no trunk" % net)
+            fail("net %s spans rows and has no trunk" % net)
         else:
             box(cell, "Metal2", x_left - 0.2, ty - WIRE / 2, max(x_right + 0.2, x_left + 1.0), ty + WIRE / 2)
     for net, x in trunk_x.items():
         ys = spans.get(net)
         if not ys:
-            raise SystemExit("allpass.py: trunk %s meets no track" % net)
+            fail("trunk %s meets no track" % net)
         high = top if net in DDCC_PORTS else max(ys) + 0.15
         box(cell, "Metal3", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, high)
     ports = {net: trunk_x[net] for net in DDCC_PORTS}
@@ -459,7 +467,7 @@ for index, name in enumerate(ORDER):
 cap = ALLPASS["xc1"]["params"]
 res = ALLPASS["xr1z"]["params"]
 if ALLPASS["xc1"]["nodes"][1] != "VSS" or ALLPASS["xr1z"]["nodes"][:2] != ["VC", "VC1"]:
-    raise SystemExit("allpass.py: C1 and R1z are no longer wired as drawn")
+    fail("C1 and R1z are no longer wired as drawn")
 res_length = microns(res["l"])
 res_x = -4.0
 res_y = bus_y["VC"] + 0.28
@@ -474,7 +482,7 @@ cap_width, cap_length = microns(cap["w"]), microns(cap["l"])
 cap_x = res_x - 4.0 - cap_width - 0.6
 cap_y = bus_y["VC"] - 0.3
 if upper_y + 0.82 > cap_y + cap_length - 0.03:
-    raise SystemExit("allpass.py: R1z reaches above C1")
+    fail("R1z reaches above C1")
 pcell(top, "cmim", {"w": cap["w"], "l": cap["l"]}, cap_x, cap_y)
 box(top, "TopMetal1", cap_x + cap_width - 1.0, upper_y - 0.82, terminal_x + 0.82, upper_y + 0.82)
 for step in range(3):
@@ -486,7 +494,7 @@ bus_x["VSS"].append(cap_x + 0.2)
 for net in bus_y:
     xs = bus_x[net]
     if not xs:
-        raise SystemExit("allpass.py: bus %s meets nothing" % net)
+        fail("bus %s meets nothing" % net)
     box(top, "Metal4", min(xs) - 0.2, bus_y[net] - WIRE / 2, max(max(xs) + 0.2, min(xs) + 1.0), bus_y[net] + WIRE / 2)
     if net in ALLPASS_PORTS:
         x = min(xs) + 0.1
@@ -494,7 +502,7 @@ for net in bus_y:
         top.shapes(LAYER["Metal4.text"]).insert(pya.DText(net, pya.DTrans(snap(x), snap(bus_y[net]))))
 missing = [port for port in ALLPASS_PORTS if port not in bus_y]
 if missing:
-    raise SystemExit("allpass.py: ports without a bus: %s" % " ".join(missing))
+    fail("ports without a bus: %s" % " ".join(missing))
 
 os.makedirs(OUT, exist_ok=True)
 layout.write(os.path.join(OUT, "allpass.gds"))
