@@ -18,9 +18,9 @@
 vac     vin    vref   dc 0 ac 1
 xdrv4   vin    vin    vin    jd     vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
 xdrv5   vref   vref   vref   jd     i      vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
-xc2     ic2    0      cap_cmim w=22.2u l=22.2u
+xc2     ic2    0      cap_cmim w=21u   l=21u
 xrz     i      ic2    0      rppd w=1u l=6.7u
-xrdc    i      vref   0      rhigh w=0.5u l=13.2u
+xrdc    i      vref   0      rhigh w=0.5u l=14.8u
 xwi     i      0      cparasitic c=15f
 
 * ---- Section ----------------------------------------------------------------

@@ -16,8 +16,8 @@ xap    I Q VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS allpa
 * Z5 discharges C2 with (Q - VREF)/R.
 xddcc4 Q    Q    Q    J2   VDD  VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS ddcc
 xddcc5 VREF VREF VREF J2   I    VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS ddcc
-xc2    IC2  VSS  cap_cmim w=22.2u l=22.2u                 $ 0.74 pF, sets f with the tuning current
-* The lead zero R_z C2 = 1.4 ns cancels the conveyors' delay in the
+xc2    IC2  VSS  cap_cmim w=21u   l=21u                   $ 0.66 pF, sets f with the tuning current, I carries 65 fF of wiring
+* The lead zero R_z C2 = 1.2 ns cancels the conveyors' delay in the
 * integrator, so I leads Q by 90 degrees at every code.
 xrz    I    IC2  VSS rppd w=1u l=6.7u                     $ 1.8 kOhm
 

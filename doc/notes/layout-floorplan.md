@@ -6,9 +6,11 @@ layout/allpass.py draws the all-pass section from the kit's PCells (nmos, pmos,
 cmim, rppd, ptap1, ntap1) with `make layout`, which writes
 build/gds/allpass.gds and the conveyor alone in build/gds/ddcc.gds. Device W, L
 and ng, C1 and R1z come from cells/ddcc.spice and cells/allpass.spice. The
-placement and the wiring are written out by device name in the script, and it
-stops with a message when the schematic no longer fits them (for example a
-changed ng).
+placement and the wiring are written out by device name in the script. When
+the schematic no longer fits them (for example a changed ng), the script
+prints the reason on stderr and exits with status 1. klayout -zz drops the text
+of a SystemExit and exits 0, so the script ends through os._exit, and the
+layout rule of the Makefile also checks that both GDS files were written.
 
 The conveyor is drawn once and placed three times (ddcc2, ddcc3, ddcc1 from the
 left). C1 and R1z sit at the left end, away from the squarers, which take I and
@@ -24,19 +26,22 @@ it.
 | Row | Contents | Tap |
 |---|---|---|
 | Sinks | X and Z sink slices in two columns, interleaved X, Z, Z, X and mirrored between columns, and the replica sink in a third column, with a dummy at each end of every column | ptap column beside each column |
-| Followers | replica follower in two halves around the follower slices, mirrored about the centre, dummies at both ends, and the fold devices | ptap strip |
+| Followers | replica follower in two halves around the follower slices, mirrored about the centre, dummies at both ends, and the fold devices (two fingers each) | ptap strip |
 | Switches | slice switches in the well tied to D | ntap (D) |
-| Mirrors | tails, PMOS mirror and cascodes, Z mirror as dummy, D, Z, Z, D, dummy | ntap (VDD) |
+| Mirrors | tails (four fingers each), PMOS mirror (two), cascodes (eight), Z mirror as dummy, D, Z, Z, D, dummy | ntap (VDD) |
 | Inputs | each input pair common-centroid (A, B, B, A) in its own well | ntap (S1, S2) |
 
-Neighbouring pieces with one gate net share one poly bar with a single
-contact. Signal tracks, trunks and buses have a free pitch on each side.
+Every sink unit is 0.6 um by 3 um with two fingers, so the X and Z lines of a
+sink column run between the drain and the far source of each unit. The units
+of a column are stacked 1 um apart. Neighbouring pieces with one gate net share
+one poly bar with a single contact. Signal tracks, trunks and buses have a free
+pitch on each side.
 
 ## 3 Checks
 
 The section and the conveyor pass the kit's DRC and LVS in `signoff run
 signoff/allpass.toml`. The project's own check, `make rules`
 (layout/check_rules.py), measures LU.b and the wide-line spacing rules on
-build/gds/allpass.gds. Its run on the drawing of attempt 5 (pole of the drawn
-section) gave a worst N+ distance to a substrate tie of 13.66 um against 20 um,
-and no wide-line spacing violation.
+build/gds/allpass.gds. Its run on the drawing for the resized conveyor gave a
+worst N+ distance to a substrate tie of 7.66 um against 20 um, and no
+wide-line spacing violation. The section measures 344.6 um by 128.1 um.

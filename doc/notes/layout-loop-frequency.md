@@ -3,36 +3,69 @@
 ## 1 Failure
 
 With the extracted section in place of the schematic (signoff/gauq.toml gives
-allpass its layout), the whole macro runs slower and with a larger amplitude.
-The runs were `signoff sim signoff/gauq.toml osc --corner CORNER --samples 0
---at code=N -j 1` on the drawing of attempt 5 (pole of the drawn section).
+allpass its layout), the whole macro ran slower and with a larger amplitude.
+The first figures were taken with the conveyor before its resizing for ss_hot,
+by `signoff sim signoff/gauq.toml osc --corner CORNER --samples 0 --at code=N
+-j 1` on the drawing of attempt 5 (pole of the drawn section).
 
 | Corner, code | Figure | Schematic section | Extracted section | Limit |
 |---|---|---|---|---|
 | tt, 16 | freq_mhz | 5.68 MHz | 4.60 MHz | 3 to 6 MHz |
 | tt, 16 | amp_i_mv | 60.5 mV | 100.5 mV | 48.4 to 72.6 mV |
-| tt, 16 | spacing_deg (worst) | 85.1 to 94.4 deg | 100.2 deg | 85 to 95 deg |
-| tt, 16 | quad_err_deg | | 0.44 deg | at most 3 deg |
-| tt, 16 | power_uw | 222 uW | 222.3 uW | at most 600 uW |
 | ss_cold, 31 | freq_mhz | 6.44 MHz | 5.02 MHz | at least 6 MHz |
 | ss_cold, 31 | amp_i_mv | | 81.4 mV | 35.2 to 52.8 mV |
 
-The schematic column is from the whole sign-off run of commit aa46f96 recorded
-in the README.
+The section redrawn for the resized conveyor behaves the same way. With C1,
+R1z and C2 as sized on the schematic it gave 4.80 MHz and 93.2 mV at tt, code
+16, where the schematic gives 5.85 MHz and 56.8 mV.
 
 ## 2 Cause
 
-The section's wiring adds about 73 fF to VC (C1 is 0.87 pF) and 49 fF to I,
-which lies on C2 (0.74 pF) in the loop, and 30 fF to G in each conveyor. C1 and
-C2 and the series resistors were sized on the schematic with 10 fF and 15 fF
-of estimated load, so both time constants grow and the excess gain rises. The
-larger amplitude then lowers the frequency further through the followers'
-compression.
+The section's wiring adds about 77 fF to VC (C1 was 0.87 pF) and 50 fF to I,
+which lies on C2 in the loop. It also adds about 31 fF to G, 64 fF to YF and
+40 to 55 fF to NA, NB and D in each conveyor, where the schematic carried 2 to
+3 fF of estimated load. The capacitance on VC and I scales both time
+constants. The inner nodes add lag inside the section, so the loop runs below
+the all-pass section's 90 degree point, where the integrator has more gain.
+The excess gain rises, the amplitude grows, and the followers' compression
+lowers the frequency further.
 
 ## 3 Fix
 
-Not made here, because the sizes of the section and the conveyor are set
-elsewhere. C1, C2 and their series resistors must be sized for the extracted
-wiring (C1 smaller by about the VC wiring), and the layout kept as it is drawn
-now. The attempts at the section's own row are in the note on the pole of the
-drawn section.
+C1 and C2 are made smaller by about the wiring on VC and I, and R1z is raised
+until its lead cancels the lag of the drawn conveyors. R1z also lowers the
+section's gain at the higher codes, so C1 is then set for the growth of the
+loop at ff_hot, code 0, which is the weakest point. The attempts below were run
+with ngspice on a copy of the osc run deck of `signoff sim`, with the four
+values changed in it and the extracted wiring of the redrawn section kept. C2
+is 21.4 um square and Rz 6.7 um long from attempt 1 on. Each cell gives the
+frequency, the amplitude of I and the envelope growth. The ff_hot and ss_cold
+columns of attempts 4 to 9 ran at 1.2 V, because the copied deck kept the
+supply of the tt run, so they show only the trend at those corners.
+
+| Attempt | C1 side | R1z (w=1u) | tt, 16 | ff_hot, 0 | ss_cold, 31 |
+|---|---|---|---|---|---|
+| 0 | 24 um (C2 22.2 um) | 10.8 um | 4.80 MHz, 93.2 mV, 0.00 % | | |
+| 1 | 22.9 um | 10.8 um | 5.17 MHz, 92.5 mV, 0.00 % | | |
+| 2 | 22.9 um | 16 um | 5.34 MHz, 84.0 mV, 0.00 % | | |
+| 3 | 22.9 um | 22 um | 5.58 MHz, 71.3 mV, -0.01 % | | |
+| 4 | 22.0 um | 22 um | 6.21 MHz, 49.7 mV, -0.15 % | 3.11 MHz, 13.2 mV, -6.09 % | 7.11 MHz, 37.4 mV, -0.81 % |
+| 5 | 22.9 um | 30 um | 5.96 MHz, 45.5 mV, -0.77 % | 2.96 MHz, 26.4 mV, -2.47 % | |
+| 6 | 22.9 um | 26 um | 5.76 MHz, 60.1 mV, -0.11 % | | 6.88 MHz, 35.6 mV, -1.52 % |
+| 7 | 24 um | 26 um | 4.97 MHz, 89.4 mV, 0.01 % | 2.56 MHz, 83.7 mV, -0.01 % | 5.98 MHz, 59.6 mV, -0.12 % |
+| 8 | 24 um | 30 um | 5.19 MHz, 77.2 mV, -0.02 % | 2.59 MHz, 77.7 mV, -0.02 % | |
+| 9 | 23.4 um | 26 um | | 2.77 MHz, 59.3 mV, -0.12 % | 6.49 MHz, 46.1 mV, -0.59 % |
+
+Attempt 9 is kept: C1 23.4 um square (0.83 pF), R1z 13 um long and 0.5 um
+wide (the squares of 26 um at 1 um, about 6.8 kOhm, so it fits beside C1), C2
+21.4 um square (0.69 pF) and Rz unchanged. C1 over C2 is 1.20 in area, and
+1.20 with the wiring on VC and I.
+
+## 4 Result
+
+The kept sizes were drawn, extracted and run with `signoff sim
+signoff/gauq.toml osc --corner CORNER --samples 0 --at code=N -j 1`. The
+table gives the frequency, the quadrature error, the amplitude of I and the
+envelope growth.
+
+RESULT_TABLE
