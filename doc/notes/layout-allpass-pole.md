@@ -37,14 +37,14 @@ signoff/allpass.toml allpass --corner CORNER --samples 0 --at code=31 -j 1`.
 | 4 | Free pitches between signal tracks, trunks and buses | 74 fF | 42 fF | 8.47 MHz | 6.00 MHz |
 | 5 | One gate bar across the replica and follower slices | 73 fF | 30 fF | 8.52 MHz | 6.03 MHz |
 | 6 | Redrawn for the resized conveyor, C1 and R1z unchanged | 77 fF | 32 fF | 8.96 MHz | 6.07 MHz |
-| 7 | C1 23.4 um square, R1z 6.8 kOhm (loop frequency with the extracted section) | 77 fF | 32 fF | F90_TT | F90_SSC |
+| 7 | C1 23.3 um square, R1z 8.3 kOhm (macro frequency with the extracted section) | 77 fF | 32 fF | 10.04 MHz | 6.65 MHz |
 
 Attempts 1 to 4 ran the bench's integrator conveyors as schematic. From
 attempt 4 on, the conveyor is also drawn alone and the bench's conveyors are
 extracted too, which gave 5.96 MHz at ss_cold for attempt 4. Attempts 1 to 5
 used the conveyor before its resizing for ss_hot. From attempt 7 on, the
-bench's copy of the integrator carries the new C2 (21.4 um square) and an
-rhigh of 14.1 um, which keeps it equal to the reactance of C2 at 6 MHz.
+bench's copy of the integrator carries the new C2 (21 um square) and an
+rhigh of 14.8 um, which keeps it equal to the reactance of C2 at 6 MHz.
 
 ## 4 Result
 
@@ -54,10 +54,10 @@ following table gives f90 at code 31.
 
 | Corner | f90 |
 |---|---|
-| tt | F90_TT |
-| ss_cold | F90_SSC |
-| ff_hot | F90_FFH |
-| ss_hot | F90_SSH |
+| tt | 10.04 MHz |
+| ss_cold | 6.65 MHz |
+| ff_hot | 14.54 MHz |
+| ss_hot | 10.76 MHz |
 
 Attempt 4 gave 5.01 MHz at ss_hot, where the schematic section itself gave
 5.66 MHz, because the conveyors left their operating point at 1.08 V and 105 C.

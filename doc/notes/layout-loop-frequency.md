@@ -56,10 +56,17 @@ supply of the tt run, so they show only the trend at those corners.
 | 8 | 24 um | 30 um | 5.19 MHz, 77.2 mV, -0.02 % | 2.59 MHz, 77.7 mV, -0.02 % | |
 | 9 | 23.4 um | 26 um | | 2.77 MHz, 59.3 mV, -0.12 % | 6.49 MHz, 46.1 mV, -0.59 % |
 
-Attempt 9 is kept: C1 23.4 um square (0.83 pF), R1z 13 um long and 0.5 um
-wide (the squares of 26 um at 1 um, about 6.8 kOhm, so it fits beside C1), C2
-21.4 um square (0.69 pF) and Rz unchanged. C1 over C2 is 1.20 in area, and
-1.20 with the wiring on VC and I.
+Attempt 10 was drawn with C1 23.4 um square, R1z 13 um long and 0.5 um wide
+(about 6.8 kOhm, so it fits beside C1) and C2 21.4 um square, and run through
+`signoff sim` at the corner's own supply. It gave 1.74, 5.44 and 8.96 MHz with
+45.9, 71.9 and 64.8 mV at tt (codes 0, 16, 31), 2.87 MHz and 61.6 mV at ff_hot,
+code 0, and 1.15 MHz with an envelope growth of -0.98 % at ss_cold, code 0. At
+ss_cold, code 31 the loop ran at 6.09 MHz (45.8 mV), read from the waveform,
+because the bench's probe ended before the fourth rise of I and gave no
+figure. Attempt 11 is the drawn state: C1 23.3 um square (0.82 pF), R1z 16 um
+at 0.5 um (8.3 kOhm), C2 21 um square (0.66 pF) and Rz unchanged. C1 over C2
+is 1.23 in area and with the wiring on VC and I. A copy of its ss_cold run
+with R1z 13 um and C2 20.6 um square gave 5.52 MHz and 73.2 mV at code 31.
 
 ## 4 Result
 
@@ -68,4 +75,15 @@ signoff/gauq.toml osc --corner CORNER --samples 0 --at code=N -j 1`. The
 table gives the frequency, the quadrature error, the amplitude of I and the
 envelope growth.
 
-RESULT_TABLE
+| Corner | Code 0 | Code 16 | Code 31 |
+|---|---|---|---|
+| tt | 1.73 MHz, 0.63 deg, 52.5 mV, -0.24 % | 5.62 MHz, 0.40 deg, 66.1 mV, -0.11 % | 9.69 MHz, 0.54 deg, 33.1 mV, -2.32 % |
+| ss_cold | 1.14 MHz, 0.83 deg, 39.4 mV, -0.83 % | 3.74 MHz, 0.72 deg, 50.0 mV, -0.45 % | 6.38 MHz, 0.05 deg, 32.9 mV, -2.99 % |
+| ff_hot | 2.87 MHz, 0.33 deg, 67.3 mV, -0.05 % | 7.99 MHz, 0.30 deg, 96.7 mV, 0.04 % | 13.78 MHz, 1.28 deg, 55.9 mV, 3.60 % |
+| ss_hot | 2.05 MHz, 0.67 deg, 56.4 mV, -0.32 % | 6.15 MHz, 0.32 deg, 93.8 mV, 0.01 % | 9.93 MHz, 0.55 deg, 89.0 mV, 0.57 % |
+
+The frequency limits hold at every corner (2.87 MHz at ff_hot, code 0, and
+6.38 MHz at ss_cold, code 31). The loop decays at code 31 at tt and ss_cold,
+where R1z takes too much of the section's gain, and attempt 10 kept those
+points growing but left code 0 weak. R1z between 13 and 16 um, with C1 set
+again for ff_hot and ss_cold at code 0, has not been run yet.
