@@ -16,8 +16,8 @@ xap    I Q VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS allpa
 * Z5 discharges C2 with (Q - VREF)/R.
 xddcc4 Q    Q    Q    J2   VDD  VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS ddcc
 xddcc5 VREF VREF VREF J2   I    VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS ddcc
-xc2    IC2  VSS  cap_cmim w=22.2u l=22.2u                 $ 0.74 pF, sets f with the tuning current
-* The lead zero R_z C2 = 1.4 ns cancels the conveyors' delay in the
+xc2    IC2  VSS  cap_cmim w=21u   l=21u                   $ 0.66 pF, sets f with the tuning current, I carries 65 fF of wiring
+* The lead zero R_z C2 = 1.2 ns cancels the conveyors' delay in the
 * integrator, so I leads Q by 90 degrees at every code.
 xrz    I    IC2  VSS rppd w=1u l=6.7u                     $ 1.8 kOhm
 
@@ -51,9 +51,9 @@ xwcb3  CB3    VSS  cparasitic c=20f
 xwcb4  CB4    VSS  cparasitic c=20f
 
 * ---- Conveyor inner wire loads ----------------------------------------------
-* Inner nodes are reached by hierarchical name, so the drawn cells carry no
-* estimated loads of their own. The all-pass group goes once the section is
-* simulated from its extracted layout.
+* Inner nodes are reached by hierarchical name, so the conveyor cell carries
+* no estimated loads of its own. The all-pass section is simulated from its
+* extracted layout and needs none.
 xwg4   xddcc4.G   VSS  cparasitic c=3f
 xwyf4  xddcc4.YF  VSS  cparasitic c=2f
 xwd4   xddcc4.D   VSS  cparasitic c=3f
@@ -64,21 +64,4 @@ xwyf5  xddcc5.YF  VSS  cparasitic c=2f
 xwd5   xddcc5.D   VSS  cparasitic c=3f
 xwna5  xddcc5.NA  VSS  cparasitic c=2f
 xwnb5  xddcc5.NB  VSS  cparasitic c=2f
-
-* ---- All-pass conveyor inner wire loads -------------------------------------
-xwg1   xap.xddcc1.G   VSS  cparasitic c=3f
-xwyf1  xap.xddcc1.YF  VSS  cparasitic c=2f
-xwd1   xap.xddcc1.D   VSS  cparasitic c=3f
-xwna1  xap.xddcc1.NA  VSS  cparasitic c=2f
-xwnb1  xap.xddcc1.NB  VSS  cparasitic c=2f
-xwg2   xap.xddcc2.G   VSS  cparasitic c=3f
-xwyf2  xap.xddcc2.YF  VSS  cparasitic c=2f
-xwd2   xap.xddcc2.D   VSS  cparasitic c=3f
-xwna2  xap.xddcc2.NA  VSS  cparasitic c=2f
-xwnb2  xap.xddcc2.NB  VSS  cparasitic c=2f
-xwg3   xap.xddcc3.G   VSS  cparasitic c=3f
-xwyf3  xap.xddcc3.YF  VSS  cparasitic c=2f
-xwd3   xap.xddcc3.D   VSS  cparasitic c=3f
-xwna3  xap.xddcc3.NA  VSS  cparasitic c=2f
-xwnb3  xap.xddcc3.NB  VSS  cparasitic c=2f
 .ends gauq
