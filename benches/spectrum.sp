@@ -12,7 +12,7 @@
 .param code    = 16
 .param fnom    = {1.4e6 + 0.214e6*code}
 .csparam fnom   = {fnom}
-.csparam tprobe = {4/(0.7*fnom)}
+.csparam tprobe = {4.5/(0.7*fnom)}
 .csparam tlong  = {60/(0.7*fnom)}
 
 .include benches/static_harness.inc
@@ -22,7 +22,8 @@ set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
 save v(xdut.i)
 
-* Probe at least four cycles at the slowest corner, measure the period of I,
+* Probe at least four cycles at the slowest corner, with half a period to
+* spare for the kick, measure the period of I,
 * then run on for seventeen more. The step is held to 2 ns at the low codes,
 * where a latch flip inside a long step stopped the run.
 let fstep = fnom
@@ -39,8 +40,8 @@ end
 stop when time > $&tprobe
 tran $&tmax $&tlong 0 $&tmax
 let imid = mean(v(xdut.i))
-meas tran tfirst when v(xdut.i)=imid rise=2
-meas tran tthird when v(xdut.i)=imid rise=4
+meas tran tfirst when v(xdut.i)=imid rise=1
+meas tran tthird when v(xdut.i)=imid rise=3
 let tend = tprobe + 17*(tthird - tfirst)/2
 delete all
 stop when time > $&tend

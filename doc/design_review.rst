@@ -9,7 +9,10 @@ The plan of the macro was reviewed against the specification before any
 circuit was designed, by hand calculation and without simulation. The plan was
 then fixed. Each finding below gives the failing case, its severity, the fix
 and the test or run that covers it. A second review of the plan added the
-cases of the test logic (T1, T2), and the first circuit added R12 and R13.
+cases of the test logic (T1, T2), and the first circuit added R12 and R13. The
+first circuit was then reviewed against its netlists, its sign-off run and
+runs of its benches at the crossings of the specified ranges, which added R14
+to R24.
 
 2 Findings
 ==========
@@ -60,22 +63,25 @@ built yet and the item stands in signoff/pending.
      - Follower and sink slices switched by the code, so the inversion level
        is the same at every code (see R12 for how the followers are
        switched).
-     - osc amp_i_mv at every code, rows amplitude_tt and amplitude_ff_hot
-       (present); the ss_cold window is to come
+     - osc amp_i_mv at every code, rows amplitude_tt, amplitude_ss_cold and
+       amplitude_ff_hot, each a window of +/- 20 % around the corner's own
+       code-16 value (present); amplitude_ss_hot (@SSHOT_AMP@)
    * - R5
      - rppd, cmim and temperature move f by up to +21.8 %, so code 0 at
        ff_hot leaves 2.7 % against 3.0 MHz.
      - serious
-     - f(0) near 2.0 MHz and f(31) near 7.8 MHz at tt, constant-gm bias at
-       the followers' inversion level.
+     - f(0) at most 2.2 MHz and f(31) at least 7.9 MHz at tt, constant-gm
+       bias at the followers' inversion level. As built, f(0) is @F0@ MHz
+       and f(31) is @F31@ MHz at tt.
      - tune_low and tune_high at every corner (present)
    * - R6
      - ddcc4's lag plus the integrator's loss exceed 3 degrees of quadrature
        error.
      - serious
      - Signed budget of lag minus loss. The lag is cancelled by a lead zero
-       (rppd in series with C2), and ddcc_loop prints f_u.
-     - quadrature at every code and corner, ddcc_loop fu_mhz (present)
+       (rppd in series with C2).
+     - quadrature at every code and corner (present). ddcc_loop prints f_u
+       (fu_mhz), which no row judges.
    * - R7
      - Under mismatch a nominal error of 2 degrees, 0.5 ns of squarer skew
        and 1.5 mV of offset leave the 60 spacing draws of 30 samples almost
@@ -84,7 +90,7 @@ built yet and the item stands in signoff/pending.
      - Nominal error + skew + 3.3 sigma within 5 degrees: skew at most
        0.2 ns and offset sigma at most 0.9 mV per squarer. Mean-referenced
        squarers remove the DC offsets of the conveyors and Z mirrors.
-     - spacing_mismatch, 30 samples at tt, code 16 (present)
+     - spacing_mismatch, 30 samples at tt, code 16 (present, @R7@)
    * - R8
      - A model built on small-signal tau1 with a hard current limit runs 4
        to 8 % fast.
@@ -129,10 +135,99 @@ built yet and the item stands in signoff/pending.
        az2) with it. In the first spacing_mismatch run (30 samples at tt,
        code 16) the loop decayed in 9 samples.
      - serious
-     - Not fixed yet. The Z mirrors need matching in strong inversion or
-       degeneration, which conflicts with the drain headroom of the slice
-       switches at ss_cold, and rho needs more margin over 1.
-     - spacing_mismatch (present, failing)
+     - Not fixed. Three Z mirror designs were tried (note "Z Mirror
+       Matching", see R18), and none met a sigma of 2 % with its pole ten
+       times above the running frequency.
+     - spacing_mismatch and loop_growth_mismatch (present, @R13@), zmirror
+       with row zmirror_matching (present, failing)
+   * - R14
+     - At 1.08 V and 105 C the loop stops at every process corner. The
+       conveyor's tracking error reaches 37 to 69 mV at code 31, because the
+       PTAT VREF (0.5 V hot) drives G into the PMOS cascode.
+     - serious
+     - VREF from four rppd and one rhigh (0.19 V at ss_cold, 0.25 V at tt,
+       0.30 V at ff_hot), wider tails, fold sinks, mirror and cascodes, and
+       sink units of 0.6u/3u. A fourth locked corner, ss_hot.
+     - every row at ss_hot, ddcc_dc at every corner (present). The
+       saturation margins at ss_hot stay short of 40 mV (@R14@).
+   * - R15
+     - The squarer offset is 15.6 mV sigma against 44 to 78 mV of
+       amplitude, so the spacing under mismatch spreads by about 15 degrees.
+     - serious
+     - Duty-locked squarer. A first cut was simulated and is not adopted
+       (note "Duty-Locked Squarer, First Cut"): 13 ns of delay, 9 us of
+       settling and 1.5 % of duty error sigma.
+     - squarer_offset, spacing_mismatch (present, failing)
+   * - R16
+     - A slow duty loop needs 5 to 10 us to remove the offset, and "valid"
+       accepted spacings of 45 to 135 degrees, so start-up could not show it.
+     - serious
+     - A cycle is valid only when all four spacings lie within 85 to 95
+       degrees. The osc bench still starts from its operating point with EN
+       high, because a run from EN would cost about three times the CI time.
+     - startup and valid_cycles with the new definition, and the recovery
+       runs of `make recovery` (present)
+   * - R17
+     - A third harmonic of Q moves both its edges without changing its
+       duty, by 1.2 to 2.4 degrees.
+     - moderate
+     - osc prints spacing_excess_deg, the squared spacing less the analog
+       one, so the squarers' share is seen at every code and corner.
+     - osc spacing_excess_deg, spacing, spacing_mismatch (present)
+   * - R18
+     - A Z mirror large enough to match puts a pole near 10 to 30 times f,
+       a lag that a fixed zero cancels at one code only.
+     - serious
+     - Not fixed. A 3u/2u mirror lagged 5.6 to 15.7 degrees and a buffered
+       mirror 2.4 to 8.2 degrees. The first-cut mirror stays.
+     - zmirror prints alpha_z and its phase at the running frequency, row
+       zmirror_matching (present, failing); quadrature (present)
+   * - R19
+     - The drawn section's first row (f90 at code 16 within 3 to 6 MHz) has
+       a spread over corners wider than the band.
+     - serious
+     - The row holds f90 at code 31 to at least 6 MHz.
+     - allpass_top in signoff/allpass.toml (present, @R19@)
+   * - R20
+     - A loop with rho near 0.98 still shows valid cycles after the kick,
+       and startup set rshunt.
+     - serious
+     - osc prints env_growth_pct, the fitted change of I's swing per cycle
+       over the last ten cycles. startup runs without rshunt.
+     - loop_growth at every code and corner and loop_growth_mismatch over
+       30 samples, both at least -1 % per cycle (present)
+   * - R21
+     - osc timed its run from the supply alone and gave no figure at ss,
+       1.32 V and -40 C. The squarer bench took its input mean from the
+       supply.
+     - moderate
+     - osc and spectrum measure the period in the run and take the last 10
+       and 16 cycles. The squarer bench runs about the real VREF.
+     - `make crossings` (present)
+   * - R22
+     - Wire loads were missing on G, YF, D, NA, NB and on the code and
+       cascode bias lines.
+     - moderate
+     - Estimated loads on the inner nodes of ddcc4 and ddcc5 by
+       hierarchical name and on every bias and code line. The all-pass
+       section carries its extracted wiring.
+     - ddcc_stability and quadrature with the loads (present)
+   * - R23
+     - The conveyor margin rows held raw drain voltages, read partly on the
+       load conveyor.
+     - moderate
+     - Margins are Vds less the model's Vdsat on the device under test,
+       including its own follower.
+     - ddcc_fold_margin, ddcc_mirror_margin, ddcc_x_window,
+       ddcc_follower_window, ddcc_g_headroom and the cascode and input-range
+       rows (present, @R23@)
+   * - R24
+     - The squarer's input buffer and the duty loop are feedback loops
+       whose stability is not shown.
+     - moderate
+     - The duty loop is not built (R15). The buffer of the present squarer
+       is a unity-gain amplifier with no phase-margin figure.
+     - to come
    * - T1
      - A repeated production test can return the previous result: with PH0
        stopped, stale counts and check flags survive a new test_en pulse.
