@@ -11,6 +11,8 @@ CORES  ?= $(shell nproc)
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@for tool in klayout magic netgen; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ---- Typical run, mid code --------------------------------------------------

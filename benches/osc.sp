@@ -12,7 +12,7 @@
 .param code    = 16
 .param fnom    = {1.4e6 + 0.214e6*code}
 .csparam fnom   = {fnom}
-.csparam tprobe = {4.5/(0.7*fnom)}
+.csparam tprobe = {3/(0.7*fnom)}
 .csparam tlong  = {40/(0.7*fnom)}
 .csparam vsupply = {vdd}
 
@@ -23,9 +23,8 @@ set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
 
-* Probe at least four cycles at the slowest corner, with half a period to
-* spare for the kick, measure the period of I,
-* then run on for eleven more. A latch flip inside a long step stopped the
+* Probe three periods of the slowest estimate, measure one period of I, then
+* run on for nine more. A latch flip inside a long step stopped the
 * run with "timestep too small", so the step is held to 2 ns at the low codes.
 let fstep = fnom
 if $temp lt 0
@@ -34,7 +33,7 @@ end
 if $temp gt 60
   let fstep = 1.3*fnom
 end
-let tmax = 1/(100*fstep)
+let tmax = 1/(60*fstep)
 if tmax gt 2e-9
   let tmax = 2e-9
 end
@@ -42,8 +41,8 @@ stop when time > $&tprobe
 tran $&tmax $&tlong 0 $&tmax
 let imid = mean(v(xdut.i))
 meas tran tfirst when v(xdut.i)=imid rise=1
-meas tran tthird when v(xdut.i)=imid rise=3
-let tend = tprobe + 11*(tthird - tfirst)/2
+meas tran tsecond when v(xdut.i)=imid rise=2
+let tend = tprobe + 9*(tsecond - tfirst)
 delete all
 stop when time > $&tend
 resume

@@ -98,10 +98,14 @@ delay does, so the excess gain and the amplitude stay the same over the code.
 iref is a self-biased constant-gm core (K = 8) on rppd, at the followers'
 current density, with a start-up device and power-down. tdac mirrors its
 reference into the amplifier lines (VBP, VBN), the cascode lines (VBCP and
-VBCN, each a cascode replica over an rhigh drop of about 0.2 V), the tuning
-unit line TB (0.1 uA per unit at typical) with its code-switched copies T0 to
-T4, the slice enables CB0 to CB4, the squarer bias VBC and VREF (1 uA in
-rppd, 0.35 V at typical).
+VBCN, each a cascode replica over an rhigh drop of about 0.19 V and 0.25 V),
+the tuning unit line TB (0.1 uA per unit at typical) with its code-switched
+copies T0 to T4, the slice enables CB0 to CB4, the squarer bias VBC and VREF.
+VREF is 1 uA in four rppd and one rhigh in series. The rhigh falls with
+temperature while the current rises, so VREF stays near 0.19 V at ss_cold,
+0.25 V at tt and ss_hot and 0.30 V at ff_hot (bias_start). That level leaves
+the X sinks saturated at the cold end and G below its PMOS cascode at the hot
+end at 1.08 V.
 
 3.4 Squarers
 ------------

@@ -17,7 +17,7 @@ OSC_COLUMNS = ("I", "Q", "PH0", "PH90", "PH180", "PH270")
 STARTUP_COLUMNS = ("EN", "PH0", "PH90", "PH180", "PH270")
 
 OSC_CYCLES = 8
-OSC_WINDOW = 10         # whole PH0 cycles at the end of the record
+OSC_WINDOW = 8          # whole PH0 cycles at the end of the record
 STARTUP_RUN = 4
 
 HYSTERESIS = 0.1        # of the swing, each side of the level

@@ -60,7 +60,9 @@ The project needs these tools, which the `chip` machines of this workplace carry
 | `signoff` | The project's sign-off command. It runs every bench at every corner and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | Circuit simulation, with the kit's OSDI models |
 | IHP SG13G2 PDK in `$PDK_ROOT` | Models, standard cells |
-| Python 3 with numpy and pytest | Waveform measurements and their tests (installed by `make setup`) |
+| KLayout 0.30 with its Python module | Draws the all-pass section from the kit's PCells and runs the project's own rule check |
+| Magic and Netgen | Extraction and LVS of the drawn section, run by `signoff` |
+| Python 3 with numpy, pytest and klayout | Waveform measurements, the rule check and their tests (installed by `make setup`) |
 
 ## Use
 
@@ -69,7 +71,14 @@ Two commands do all the set-up on a fresh machine and run from the project's roo
 | Command | What it does |
 |---|---|
 | `make osc` | Runs the macro at typical, code 16, and prints its frequency, the four phase spacings, the quadrature error and the supply power |
-| `make test` | Runs the measurement tests, then `signoff run signoff/gauq.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
+| `make test` | Runs the measurement and rule-check tests, draws the all-pass section (`make layout`), measures LU.b and the wide-line spacing on it (`make rules`), then `signoff run` whole on every configuration in signoff/ (allpass.toml, gauq.toml), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
+
+Two longer runs are kept out of CI and recorded in the datasheet:
+
+| Command | What it does |
+|---|---|
+| `make crossings` | The shortest bench of each block at the crossings of the specified ranges (benches/crossings.toml), table in build/crossings.md |
+| `make recovery` | The macro after a code change, a 1 us low pulse on EN and a 100 us supply ramp at the four corners (benches/recovery.toml), table in build/recovery.md |
 
 One bench at one corner can be run while designing with `signoff sim signoff/gauq.toml BENCH --corner tt --samples 0 --at code=16`.
 
@@ -82,7 +91,8 @@ The whole sign-off run (126 osc runs including 30 mismatch samples, 6 startup ru
 | Path | Contents |
 |---|---|
 | cells/ | One hand-written subcircuit a block: ddcc, allpass, iref, tdac, squarer, gauq |
-| benches/ | ngspice decks (osc, startup, spectrum, ddcc_loop, ddcc_dc, bias_start) and the waveform measurements in benches/measure/ |
-| signoff/ | gauq.toml, the locked limits gauq.limits.toml (an unchanged copy) and the open list pending |
-| tests/ | Tests of the measurements, the planted faults (tests/faults/) and the sign-off script |
-| doc/ | Datasheet, design review findings, design notes (doc/notes/) and plots with their generator (doc/plots/) |
+| layout/ | allpass.py, the KLayout script that draws the all-pass section, and check_rules.py, the LU.b and wide-line spacing check |
+| benches/ | ngspice decks, the waveform measurements in benches/measure/, and the configurations of the runs outside CI (crossings.toml, recovery.toml) |
+| signoff/ | gauq.toml and allpass.toml, the locked limits gauq.limits.toml and allpass.limits.toml (unchanged copies) and the open list pending |
+| tests/ | Tests of the measurements and the rule check, their layouts (tests/cases/), the planted faults (tests/faults/) and the sign-off script |
+| doc/ | Datasheet, design review findings, design notes (doc/notes/) and plots with their generators (doc/plots/) |
