@@ -65,14 +65,14 @@ built yet and the item stands in signoff/pending.
        switched).
      - osc amp_i_mv at every code, rows amplitude_tt, amplitude_ss_cold and
        amplitude_ff_hot, each a window of +/- 20 % around the corner's own
-       code-16 value (present); amplitude_ss_hot (@SSHOT_AMP@)
+       code-16 value (present); amplitude_ss_hot (present, missed in single osc runs with the extracted section)
    * - R5
      - rppd, cmim and temperature move f by up to +21.8 %, so code 0 at
        ff_hot leaves 2.7 % against 3.0 MHz.
      - serious
      - f(0) at most 2.2 MHz and f(31) at least 7.9 MHz at tt, constant-gm
-       bias at the followers' inversion level. As built, f(0) is @F0@ MHz
-       and f(31) is @F31@ MHz at tt.
+       bias at the followers' inversion level. As built, f(0) is 1.72 MHz
+       and f(31) is 9.18 MHz at tt (single osc runs with the extracted section).
      - tune_low and tune_high at every corner (present)
    * - R6
      - ddcc4's lag plus the integrator's loss exceed 3 degrees of quadrature
@@ -90,7 +90,7 @@ built yet and the item stands in signoff/pending.
      - Nominal error + skew + 3.3 sigma within 5 degrees: skew at most
        0.2 ns and offset sigma at most 0.9 mV per squarer. Mean-referenced
        squarers remove the DC offsets of the conveyors and Z mirrors.
-     - spacing_mismatch, 30 samples at tt, code 16 (present, @R7@)
+     - spacing_mismatch, 30 samples at tt, code 16 (present, failing)
    * - R8
      - A model built on small-signal tau1 with a hard current limit runs 4
        to 8 % fast.
@@ -138,7 +138,7 @@ built yet and the item stands in signoff/pending.
      - Not fixed. Three Z mirror designs were tried (note "Z Mirror
        Matching", see R18), and none met a sigma of 2 % with its pole ten
        times above the running frequency.
-     - spacing_mismatch and loop_growth_mismatch (present, @R13@), zmirror
+     - spacing_mismatch and loop_growth_mismatch (present, failing), zmirror
        with row zmirror_matching (present, failing)
    * - R14
      - At 1.08 V and 105 C the loop stops at every process corner. The
@@ -149,7 +149,7 @@ built yet and the item stands in signoff/pending.
        0.30 V at ff_hot), wider tails, fold sinks, mirror and cascodes, and
        sink units of 0.6u/3u. A fourth locked corner, ss_hot.
      - every row at ss_hot, ddcc_dc at every corner (present). The
-       saturation margins at ss_hot stay short of 40 mV (@R14@).
+       saturation margins at ss_hot stay short of 40 mV (rows failing).
    * - R15
      - The squarer offset is 15.6 mV sigma against 44 to 78 mV of
        amplitude, so the spacing under mismatch spreads by about 15 degrees.
@@ -187,7 +187,7 @@ built yet and the item stands in signoff/pending.
        a spread over corners wider than the band.
      - serious
      - The row holds f90 at code 31 to at least 6 MHz.
-     - allpass_top in signoff/allpass.toml (present, @R19@)
+     - allpass_top in signoff/allpass.toml (present, met: 6.60 MHz worst at ss_cold)
    * - R20
      - A loop with rho near 0.98 still shows valid cycles after the kick,
        and startup set rshunt.
@@ -220,7 +220,7 @@ built yet and the item stands in signoff/pending.
        including its own follower.
      - ddcc_fold_margin, ddcc_mirror_margin, ddcc_x_window,
        ddcc_follower_window, ddcc_g_headroom and the cascode and input-range
-       rows (present, @R23@)
+       rows (present, failing at ss_hot)
    * - R24
      - The squarer's input buffer and the duty loop are feedback loops
        whose stability is not shown.

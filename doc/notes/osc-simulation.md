@@ -10,4 +10,4 @@ The squarers also set the run time of the osc bench. Without them the transient 
 
 ## Run length
 
-The first osc deck timed its run from a frequency estimate keyed on the supply alone. At ss, 1.32 V and -40 C that estimate was 35 % high, the run held 7 whole cycles and gave no figure. osc and spectrum now probe the first four periods of the slowest estimate, measure the period of I in the run itself, and run on for 11 (osc) or 17 (spectrum) measured periods. The figures are taken over the last 10 (osc) or 16 (spectrum) whole cycles, so the kick has settled at every corner. The time step is 1/100 of the estimated period at the corner's temperature. At tt, code 16 a step of 1/150 gave the same figures within 0.01 degree of quadrature and 0.2 degree of spacing, and took 70 s against 59 s (two single runs on a shared machine).
+The first osc deck timed its run from a frequency estimate keyed on the supply alone. At ss, 1.32 V and -40 C that estimate was 35 % high, the run held 7 whole cycles and gave no figure. osc and spectrum now probe the first periods of the slowest estimate (three for osc, four and a half for spectrum), measure the period of I in the run itself, and run on for 9 (osc) or 17 (spectrum) measured periods. The figures are taken over the last 8 (osc) or 16 (spectrum) whole cycles, so the kick has settled at every corner. The time step is 1/60 (osc) or 1/100 (spectrum) of the estimated period at the corner's temperature, at most 2 ns. The osc step was coarsened and its run shortened because the extracted all-pass section made each run 2 to 3 times slower; the effect of that change on the figures was not compared. At tt, code 16 a step of 1/150 gave the same figures within 0.01 degree of quadrature and 0.2 degree of spacing, and took 70 s against 59 s (two single runs on a shared machine).
