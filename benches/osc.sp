@@ -23,7 +23,8 @@ set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
 
-* Probe three periods of the slowest estimate, measure one period of I, then
+* Probe three periods of the slowest estimate, measure one period of I from
+* the rises after the kick (which ends at 78 ns), then
 * run on for nine more. A latch flip inside a long step stopped the
 * run with "timestep too small", so the step is held to 2 ns at the low codes.
 let fstep = fnom
@@ -40,8 +41,8 @@ end
 stop when time > $&tprobe
 tran $&tmax $&tlong 0 $&tmax
 let imid = mean(v(xdut.i))
-meas tran tfirst when v(xdut.i)=imid rise=1
-meas tran tsecond when v(xdut.i)=imid rise=2
+meas tran tfirst when v(xdut.i)=imid rise=1 td=100n
+meas tran tsecond when v(xdut.i)=imid rise=2 td=100n
 let tend = tprobe + 9*(tsecond - tfirst)
 delete all
 stop when time > $&tend

@@ -23,7 +23,8 @@ option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
 save v(xdut.i)
 
 * Probe at least four cycles at the slowest corner, with half a period to
-* spare for the kick, measure the period of I,
+* spare for the kick, measure the period of I from the rises after the kick
+* (which ends at 78 ns),
 * then run on for seventeen more. The step is held to 2 ns at the low codes,
 * where a latch flip inside a long step stopped the run.
 let fstep = fnom
@@ -40,8 +41,8 @@ end
 stop when time > $&tprobe
 tran $&tmax $&tlong 0 $&tmax
 let imid = mean(v(xdut.i))
-meas tran tfirst when v(xdut.i)=imid rise=1
-meas tran tthird when v(xdut.i)=imid rise=3
+meas tran tfirst when v(xdut.i)=imid rise=1 td=100n
+meas tran tthird when v(xdut.i)=imid rise=3 td=100n
 let tend = tprobe + 17*(tthird - tfirst)/2
 delete all
 stop when time > $&tend

@@ -45,6 +45,11 @@ xw270   ph270  0      cparasitic c=20f
 +   v(xdut.xsqq.p1)=0 v(xdut.xsqq.p2)={vdd}
 
 * ---- Kick -------------------------------------------------------------------
-* 56 fC into C2 moves I by about 70 mV, near the final amplitude.
-ikick   0      xdut.i pulse(0 1u 20n 2n 2n 56n 1)
-
+* The final amplitude of I scales with kT/q and grows with the code: about
+* 41 mV peak at ss, -40 C, code 0, and 77 mV at tt, code 16. The charge into
+* C2 therefore follows absolute temperature and rises with the code, from
+* 39 fC at code 0 to 56 fC at code 31 (27 C), so I starts near its final
+* amplitude at every corner and code, and a loop that decays shows it in the
+* measured cycles rather than a kick that settles.
+vkick   kick   0      pulse(0 1 20n 2n 2n 56n 1)
+bkick   0      xdut.i i = {(0.7u + 0.3u*code/31)/300.15}*v(kick)*(temper + 273.15)

@@ -193,7 +193,7 @@ built yet and the item stands in signoff/pending.
        and startup set rshunt.
      - serious
      - osc prints env_growth_pct, the fitted change of I's swing per cycle
-       over the last ten cycles. startup runs without rshunt.
+       over the last eight cycles. startup runs without rshunt.
      - loop_growth at every code and corner and loop_growth_mismatch over
        30 samples, both at least -1 % per cycle (present)
    * - R21

@@ -11,3 +11,8 @@ The squarers also set the run time of the osc bench. Without them the transient 
 ## Run length
 
 The first osc deck timed its run from a frequency estimate keyed on the supply alone. At ss, 1.32 V and -40 C that estimate was 35 % high, the run held 7 whole cycles and gave no figure. osc and spectrum now probe the first periods of the slowest estimate (three for osc, four and a half for spectrum), measure the period of I in the run itself, and run on for 9 (osc) or 17 (spectrum) measured periods. The figures are taken over the last 8 (osc) or 16 (spectrum) whole cycles, so the kick has settled at every corner. The time step is 1/60 (osc) or 1/100 (spectrum) of the estimated period at the corner's temperature, at most 2 ns. The osc step was coarsened and its run shortened because the extracted all-pass section made each run 2 to 3 times slower; the effect of that change on the figures was not compared. At tt, code 16 a step of 1/150 gave the same figures within 0.01 degree of quadrature and 0.2 degree of spacing, and took 70 s against 59 s (two single runs on a shared machine).
+
+## Kick
+
+The kick was a fixed 56 fC into C2, about 70 mV on I. At ss, -40 C, code 0 the final amplitude is about 41 mV peak, so I started far above it and its swing was still settling (by about a third per cycle) inside the measured cycles: env_growth_pct read -1.29 %/cycle, past the -1 limit, on a loop that holds its amplitude. The charge now follows absolute temperature and rises with the code (39 fC at code 0 to 56 fC at code 31, at 27 C). Single runs (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N`) gave -0.75 %/cycle at ss_cold, code 0 (swing 89.5 mV peak to peak in the third cycle, 82.1 mV in the last) and +0.45 %/cycle at tt, code 31 (60.7 mV). The period probe now takes the rises of I after the kick ends, because a smaller kick gave a rise of its own at 21 ns.
+
