@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORES  ?= $(shell nproc)
 
-.PHONY: setup osc layout rules pytest signoff test crossings recovery clean
+.PHONY: setup osc layout extract rules pytest signoff test crossings recovery clean
 
 # ---- Set-up -----------------------------------------------------------------
 setup:
@@ -20,7 +20,7 @@ setup:
 # command's own verdict is ignored and the bench's figures are printed.
 OSC_RUN = build/signoff/gauq.sim.osc/spec/osc
 
-osc: setup layout
+osc: setup extract
 	@mkdir -p build
 	-@signoff sim signoff/gauq.toml osc --corner tt --samples 0 --at code=16 -j 1 > build/osc-typical.log 2>&1
 	@cat $(OSC_RUN)/tt_code_16*/post.log 2>/dev/null | grep -E 'freq_mhz|quad_err_deg|spacing_deg|duty_pct' \
@@ -43,6 +43,15 @@ build/gds/allpass.gds: layout/allpass.py cells/allpass.spice cells/ddcc.spice
 	@test -s build/gds/allpass.gds && test -s build/gds/ddcc.gds \
 	  || { echo "layout: build/gds/allpass.gds or build/gds/ddcc.gds not written"; exit 1; }
 
+# Magic's extraction of the section (signoff extract), written again with
+# each group of identical parallel units as one transistor with its m, for
+# the whole-macro benches (layout/merge_parallel.py).
+extract: build/extracted/allpass_merged.spice
+
+build/extracted/allpass_merged.spice: build/gds/allpass.gds layout/merge_parallel.py
+	signoff extract signoff/allpass.toml allpass
+	$(PYTHON) layout/merge_parallel.py build/extracted/allpass.spice $@
+
 # The project's own check of LU.b and the wide-line spacing rules.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
@@ -53,7 +62,7 @@ rules: layout
 pytest: setup
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extract
 	bash tests/run_signoff.sh $(CORES)
 
 test: pytest rules signoff
@@ -61,12 +70,12 @@ test: pytest rules signoff
 # ---- Runs outside CI ---------------------------------------------------------
 # Each writes the table that signoff leaves, failures too, and keeps going on a
 # missed row so the table is complete.
-crossings: setup layout
+crossings: setup extract
 	@mkdir -p build
 	-signoff run benches/crossings.toml -j $(CORES) 2>&1 | tee build/crossings.log
 	cp build/signoff/crossings/spec/table.md build/crossings.md
 
-recovery: setup layout
+recovery: setup extract
 	@mkdir -p build
 	-signoff run benches/recovery.toml -j $(CORES) 2>&1 | tee build/recovery.log
 	cp build/signoff/recovery/spec/table.md build/recovery.md

@@ -16,3 +16,9 @@ The first osc deck timed its run from a frequency estimate keyed on the supply a
 
 The kick was a fixed 56 fC into C2, about 70 mV on I. At ss, -40 C, code 0 the final amplitude is about 41 mV peak, so I started far above it and its swing was still settling (by about a third per cycle) inside the measured cycles: env_growth_pct read -1.29 %/cycle, past the -1 limit, on a loop that holds its amplitude. The charge now follows absolute temperature and rises with the code (39 fC at code 0 to 56 fC at code 31, at 27 C). Single runs (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N`) gave -0.75 %/cycle at ss_cold, code 0 (swing 89.5 mV peak to peak in the third cycle, 82.1 mV in the last) and +0.45 %/cycle at tt, code 31 (60.7 mV). The period probe now takes the rises of I after the kick ends, because a smaller kick gave a rise of its own at 21 ns.
 
+
+## Cost of the extracted section
+
+With the drawn all-pass section in place an osc run took 90 to 340 s. ngspice's rusage at tt, code 31 showed where: 98 s of analysis, 88 s of it loading the matrix (8378 iterations on 3587 equations), because Magic extracts every unit and finger as a transistor of its own, 801 in the section against 123 in its schematic. Lifting the 2 ns cap on the time step changed neither the time nor the figures at ss_cold, code 0, so the step was not the cost.
+
+`make extract` now writes Magic's netlist again with each group of identical parallel units (same nets, sizes, areas and perimeters) as one transistor with m set to the group's size (layout/merge_parallel.py, 139 transistors), and signoff/gauq.toml simulates that netlist. The kit's model takes m as that many copies, and its mismatch sigma scales with 1/sqrt(m w l), the same as for the units together. A first cut summed the widths into one many-finger device instead; an AC run of 44 units of 0.15u/0.15u against one device of 6.6u with ng=44 showed 28 % less gate capacitance in the latter, and osc at tt, code 31 moved from 9.18 to 9.62 MHz and from 60.7 to 41.2 mV, so that cut was dropped. With m, the same AC run matched to 9 digits, and osc at tt, code 31 gave 9.198 MHz, 60.9 mV, spacings 86.3 to 96.3 degrees and +0.48 %/cycle in 54 s, against 9.180 MHz, 60.7 mV, 86.4 to 96.5 degrees and +0.45 %/cycle in 132 s with Magic's netlist (single runs on a shared machine). signoff/allpass.toml still signs the section off on Magic's own netlist.
