@@ -201,7 +201,7 @@ built yet and the item stands in signoff/pending.
        1.32 V and -40 C. The squarer bench took its input mean from the
        supply.
      - moderate
-     - osc and spectrum measure the period in the run and take the last 10
+     - osc and spectrum measure the period in the run and take the last 8
        and 16 cycles. The squarer bench runs about the real VREF.
      - `make crossings` (present)
    * - R22
