@@ -73,7 +73,7 @@ Two commands do all the set-up on a fresh machine and run from the project's roo
 | `make osc` | Runs the macro at typical, code 16, and prints its frequency, the four phase spacings, the quadrature error and the supply power |
 | `make test` | Runs the measurement and rule-check tests, draws the all-pass section (`make layout`), measures LU.b and the wide-line spacing on it (`make rules`), then `signoff run` whole on every configuration in signoff/ (allpass.toml, gauq.toml), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
 
-Two longer runs are kept out of CI and recorded in the datasheet:
+Two longer runs are kept out of CI; their tables are recorded in GAUQ Crossings and Changes of State:
 
 | Command | What it does |
 |---|---|
@@ -91,8 +91,8 @@ The whole sign-off run (126 osc runs including 30 mismatch samples, 6 startup ru
 | Path | Contents |
 |---|---|
 | cells/ | One hand-written subcircuit a block: ddcc, allpass, iref, tdac, squarer, gauq |
-| layout/ | allpass.py, the KLayout script that draws the all-pass section, and check_rules.py, the LU.b and wide-line spacing check |
+| layout/ | allpass.py, the KLayout script that draws the all-pass section; merge_parallel.py, which writes Magic's extraction of it with each group of parallel units as one transistor with m (`make extract`); check_rules.py, the LU.b and wide-line spacing check |
 | benches/ | ngspice decks, the waveform measurements in benches/measure/, and the configurations of the runs outside CI (crossings.toml, recovery.toml) |
 | signoff/ | gauq.toml and allpass.toml, the locked limits gauq.limits.toml and allpass.limits.toml (unchanged copies) and the open list pending |
-| tests/ | Tests of the measurements and the rule check, their layouts (tests/cases/), the planted faults (tests/faults/) and the sign-off script |
-| doc/ | Datasheet, design review findings, design notes (doc/notes/) and plots with their generators (doc/plots/) |
+| tests/ | Tests of the measurements, the rule check and the merge script, their inputs (tests/cases/), the planted faults (tests/faults/) and the sign-off script |
+| doc/ | Datasheet, design review findings, the crossings and changes of state, design notes (doc/notes/) and plots with their generators (doc/plots/) |

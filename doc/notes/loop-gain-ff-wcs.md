@@ -6,7 +6,7 @@
 
 ## 2 Cause
 
-R1z (rppd, 7.5 kOhm at tt) in series with C1 gives the lead that cancels the lag of the drawn conveyors, and it also lowers the section's gain at the higher codes (note "All-pass section: macro frequency with the extracted section"). The lag follows the transistors and the temperature, R1z follows neither: rppd is 8.36 kOhm at wcs and 105 C and 8.17 kOhm at wcs and -40 C (ngspice, kit's res_wcs). At ff and 105 C the conveyors are fast and need the least lead, so 8.36 kOhm over-compensates and the loop gain falls below one. At ss_cold (wcs, -40 C) the conveyors are slow and the same value is what keeps code 31 above 6 MHz (6.14 MHz). One fixed resistor cannot serve both.
+R1z (rppd, 7.5 kOhm at tt) in series with C1 gives the lead that cancels the lag of the drawn conveyors, and it also lowers the section's gain at the higher codes (note "All-pass section: macro frequency with the extracted section"). The lag follows the transistors and the temperature, R1z follows neither: rppd is 8.36 kOhm at wcs and 105 C and 8.17 kOhm at wcs and -40 C (ngspice, kit's res_wcs). At ff and 105 C the conveyors are fast and need the least lead, so 8.36 kOhm over-compensates and the loop gain falls below one. At ss_cold (wcs, -40 C) the conveyors are slow and the same value is what keeps code 31 above 6 MHz (6.14 MHz). One fixed resistor cannot serve both. The lead also grows with the code: omega R1z C1 is 0.43 rad (25 degrees) at 10 MHz with 8.36 kOhm and 0.82 pF, against 0.26 rad at ss_cold, code 31 (6.1 MHz). The conveyors' lag is about f over their unity-gain frequency, which scales with the code's current, so the lag stays near constant over the code while the lead rises with f; code 31 is the weakest code at every corner.
 
 ## 3 Attempts
 
