@@ -77,3 +77,51 @@ run outside CI through `make recovery` (benches/recovery.toml) at the four
 sign-off corners: a code step from 0 to 31 and from 31 to 0 while running, a
 1 us low pulse on EN, and a 100 us supply ramp with EN tied high. Each must
 give valid phases within 20 us. Their results are in section 2.1.
+
+2.1 Results
+-----------
+
+One run, `signoff run benches/recovery.toml -j 3`, on commit 4564793 on
+2026-12-24 (the all-pass section from Magic's extraction with its parallel
+units merged). valid_us is the time from the event to the first cycle of the
+run of valid cycles (all four spacings within 85 to 95 degrees) that ends the
+record, at least four cycles long. The last column was read afterwards from
+the same waveforms with the bench's own edge and spacing code and a window of
+75 to 105 degrees in place of 85 to 95; it is not a bench figure, and only
+shows whether the phases came back in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 34
+
+   * - Case
+     - Corner
+     - valid_us (at most 20)
+     - In order within 75 to 105 degrees from
+   * - CODE 0 to 31 at 12 us
+     - tt
+     - 19.2
+     - 0.23 us
+   * - CODE 0 to 31
+     - ss_cold, ff_hot, ss_hot
+     - no valid run
+     - 1.33, 0.13, 0.28 us
+   * - CODE 31 to 0
+     - tt, ss_cold, ff_hot, ss_hot
+     - no valid run
+     - 0.82, 0.96, 0.10, 0.67 us
+   * - EN low for 1 us at 12 us, code 16
+     - tt, ss_cold, ff_hot, ss_hot
+     - no valid run
+     - 5.67, 7.33, 3.42, 3.60 us
+   * - VDD ramp over 100 us, EN high, code 16
+     - tt, ss_cold, ff_hot, ss_hot
+     - RECOVER_VDD
+     - RECOVER_VDD_ORDER
+
+The loop itself recovers: after a code step the phases are back in order
+within 1.4 us, and after the EN pulse within 7.4 us. The requirement fails
+because the squared spacings stay outside 85 to 95 degrees at most corners, the
+same squarer error as in section 1 and in the sign-off run; it stands in
+signoff/pending as recovery.
+

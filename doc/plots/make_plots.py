@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # make_plots.py  Datasheet plots from a sign-off run
 # ----------------------------------------------------------------------------
-# Reads build/signoff/gauq/spec/values.csv and the osc record at tt, code 16,
-# of the last `signoff run signoff/gauq.toml`, and writes the PNGs beside this
-# file. Needs matplotlib, which the tests do not.
+# Reads spec/values.csv and the osc record at tt, code 16, of a whole
+# `signoff run signoff/gauq.toml` (build/signoff/gauq, or the run folder given
+# as the argument), and writes the PNGs beside this file. Needs matplotlib,
+# which the tests do not.
 
 import csv
 import re
@@ -17,9 +18,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-SPEC = ROOT / "build/signoff/gauq/spec"
+SPEC = Path(sys.argv[1]) / "spec" if len(sys.argv) > 1 else ROOT / "build/signoff/gauq/spec"
 OUT = Path(__file__).resolve().parent
-CORNERS = ("ss_cold", "tt", "ff_hot")
+CORNERS = ("ss_cold", "tt", "ss_hot", "ff_hot")
 
 
 def frequency_by_code():
@@ -49,7 +50,7 @@ def plot_frequency(table):
     axes.axhspan(3.0, 6.0, color="0.9", label="3 to 6 MHz")
     axes.set_xlabel("CODE")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Frequency against code, schematic")
+    axes.set_title("Frequency against code, extracted all-pass section")
     axes.grid(True)
     axes.legend()
     figure.tight_layout()
@@ -71,7 +72,7 @@ def plot_waveforms():
     digital.set_yticks([0.6 + 1.5 * k for k in range(4)], ["PH0", "PH90", "PH180", "PH270"])
     digital.set_xlabel("time (ns)")
     digital.grid(True)
-    analog.set_title("tt, code 16, schematic")
+    analog.set_title("tt, code 16, extracted all-pass section")
     figure.tight_layout()
     figure.savefig(OUT / "waveforms_tt_code16.png", dpi=80)
 
