@@ -82,7 +82,7 @@ give valid phases within 20 us. Their results are in section 2.1.
 -----------
 
 One run, `signoff run benches/recovery.toml -j 3`, on commit 4564793 on
-2026-12-24 (the all-pass section from Magic's extraction with its parallel
+2026-12-24 (94 minutes of benches on a shared machine) (the all-pass section from Magic's extraction with its parallel
 units merged). valid_us is the time from the event to the first cycle of the
 run of valid cycles (all four spacings within 85 to 95 degrees) that ends the
 record, at least four cycles long. The last column was read afterwards from
@@ -116,11 +116,14 @@ shows whether the phases came back in order.
      - 5.67, 7.33, 3.42, 3.60 us
    * - VDD ramp over 100 us, EN high, code 16
      - tt, ss_cold, ff_hot, ss_hot
-     - RECOVER_VDD
-     - RECOVER_VDD_ORDER
+     - no valid run at tt, ss_cold and ss_hot; no figure at ff_hot (the run
+       gave no waveform: it was stopped at signoff's 30-minute limit)
+     - already in order 23.2, 7.3 and 17.2 us before the ramp ends (tt,
+       ss_cold, ss_hot)
 
 The loop itself recovers: after a code step the phases are back in order
-within 1.4 us, and after the EN pulse within 7.4 us. The requirement fails
+within 1.4 us, after the EN pulse within 7.4 us, and during the supply ramp
+before it ends. The requirement fails
 because the squared spacings stay outside 85 to 95 degrees at most corners, the
 same squarer error as in section 1 and in the sign-off run; it stands in
 signoff/pending as recovery.
