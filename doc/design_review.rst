@@ -154,9 +154,12 @@ built yet and the item stands in signoff/pending.
      - The squarer offset is 15.6 mV sigma against 44 to 78 mV of
        amplitude, so the spacing under mismatch spreads by about 15 degrees.
      - serious
-     - Duty-locked squarer. A first cut was simulated and is not adopted
-       (note "Duty-Locked Squarer, First Cut"): 13 ns of delay, 9 us of
-       settling and 1.5 % of duty error sigma.
+     - Duty-locked squarer. Two cuts were simulated and neither is adopted
+       (note "Duty-Locked Squarer, First and Second Cuts"): the first gave
+       13 ns of delay, 9 us of settling and 1.5 % of duty error sigma; the
+       second, a duty trim on the present comparator, brought the trip error
+       sigma to 1.25 mV but settles in 8.8 us at tt, longer than the osc
+       records, and leaves Q's edges 3.5 degrees late.
      - squarer_offset, spacing_mismatch (present, failing)
    * - R16
      - A slow duty loop needs 5 to 10 us to remove the offset, and "valid"
@@ -225,7 +228,8 @@ built yet and the item stands in signoff/pending.
      - The squarer's input buffer and the duty loop are feedback loops
        whose stability is not shown.
      - moderate
-     - The duty loop is not built (R15). The buffer of the present squarer
+     - The duty loop is not adopted (R15); the second cut's trim showed 52
+       to 71 degrees of phase margin (tt, ss_cold, ff_hot). The buffer of the present squarer
        is a unity-gain amplifier with no phase-margin figure.
      - to come
    * - T1
