@@ -20,7 +20,7 @@
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e9
+option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
 
 * Probe three periods of the slowest estimate, measure one period of I from

@@ -19,7 +19,7 @@
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e9
+option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
 save v(xdut.i)
 
 * Probe at least four cycles at the slowest corner, with half a period to

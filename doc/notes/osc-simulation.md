@@ -2,7 +2,7 @@
 
 The first whole-macro runs stopped at the operating point ("timestep too small" at VDD). Three causes were found and fixed in turn.
 
-1. Some nodes had no DC path. Setting gmin to 1e-10 S and rshunt to 1e9 Ohm gives every node one. The load this puts on the integrator node is a loss of about 3e-4 rad, which is negligible. rshunt was 1e10 Ohm until the CI run of commit dd95a8a, where the operating point of osc at ss_cold, code 24 failed in all of gmin stepping, source stepping and the transient fallback ("timestep too small"), and 24 other ss_cold runs needed source stepping. At DC the integrator node is held only by rshunt inside the loop, so its gain there is gm times rshunt. With 1e9 Ohm the same deck converged by source stepping, and `signoff sim` at ss_cold, codes 2 and 24 ran through; raising gminsteps and srcsteps to 100, or itl1 and itl6 to 500, or gmin to 1e-9 S, did not help. The startup and recovery benches run without rshunt, because it would also give the start-up nodes of the bias a path to ground.
+1. Some nodes had no DC path. Setting gmin to 1e-10 S and rshunt to 1e10 Ohm gives every node one. The load this puts on the integrator node is a loss of about 3e-5 rad, which is negligible. The operating point is still fragile at ss_cold: in the CI run of commit dd95a8a the osc run at ss_cold, code 24 failed in gmin stepping, source stepping and the transient fallback ("timestep too small"), and 24 other ss_cold runs needed source stepping. At DC the integrator node is held only by rshunt inside the loop. Raising gminsteps and srcsteps to 100, itl1 and itl6 to 500, or gmin to 1e-9 S did not help that run. rshunt at 1e9 Ohm let it converge, but in the CI run of commit f44bf9c the failure moved to ss_cold, code 6, and the squared spacings at ss_cold moved by up to 9 degrees (84.3 to 75.5 degrees worst at code 31), which shows a node that depends on the shunt; it was set back to 1e10 Ohm and the cause is not found. The quadrature row, which only that run leaves unmeasured, stands in signoff/pending.
 2. At DC each squarer input equals its own mean, so its latch had three solutions and Newton could not pick one. The bench harness of osc and spectrum held the latch and output nodes of both squarers with .ic in the state with PH0 and PH90 low, and released them at the start of the transient.
 3. During the transient, a latch flip inside one time step stopped the run (the failing points always showed the squarer latch nodes crossing and its output node rising by 0.3 V in one step). Holding the step to 2 ns at the low codes fixed some cases. Larger loads on the latch and output nodes of the squarer (6 fF and 10 fF) fixed the rest.
 
