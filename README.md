@@ -25,31 +25,31 @@ The design is described in the datasheet, GAUQ Quadrature Clock Macro. The findi
 
 ## Results
 
-All figures below come from the schematic (transistors with junction areas and estimated wire loads), simulated with ngspice by `signoff run signoff/gauq.toml` in the run named in the table. No block is drawn yet, so no figure comes from an extracted layout. The model and the test logic are not built yet.
+The all-pass section is simulated from Magic's extraction of its drawn layout, with its parallel units merged by m (`make extract`); every other block is simulated from its schematic (transistors with junction areas and estimated wire loads). The model and the test logic are not built yet.
 
-The table below gives the worst value of each locked row over the corners and codes it covers, from the whole sign-off run that .ci/run made on a clean clone of commit aa46f96 on 2026-12-24 (`signoff run signoff/gauq.toml -j 8`, schematic, 8 cores). Its last line was SIGNOFF OPEN: every row that is not met stands in signoff/pending.
+The table below gives the worst value of each locked row over the corners (tt, ss_cold, ff_hot, ss_hot) and codes it covers, from the whole sign-off run that .ci/run made on a clean clone of commit dd95a8a on 2026-12-24 (`signoff run signoff/gauq.toml -j 8`). The benches and cells of the present commit are the same as in that run. Its last line was SIGNOFF FAIL, because the osc run at ss_cold, code 24 lost its operating point and left the quadrature row unmeasured; that row now stands in signoff/pending with the other rows that are not met.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: frequency at tt, code 16 | 3 to 6 MHz | 5.68 MHz | tt | met |
-| function_corners: valid cycles, code 16 | at least 8 | 13 | tt | met |
-| tune_low: code 0 | at most 3 MHz | 2.42 MHz | ff_hot | met (schematic all-pass) |
-| tune_high: code 31 | at least 6 MHz | 6.44 MHz | ss_cold | met (schematic all-pass) |
-| quadrature, every code | at most 3 deg | 0.59 deg | ss_cold, code 28 | met |
-| spacing, every code | 85 to 95 deg | 83.7 deg | ss_cold, code 31 | missed (27 of 384 values, all at ss_cold) |
-| spacing_mismatch, 30 samples | 85 to 95 deg | 9 samples stop | tt, code 16 | missed |
-| harmonics, code 16 | at most -25 dBc | -31.7 dBc | tt | met |
-| startup, codes 0 and 31 | at most 20 us | 8.3 us | ss_cold, code 31 | met |
-| power, code 16 | at most 600 uW | 222 uW | tt | met |
+| function_tt: frequency at tt, code 16 | 3 to 6 MHz | 5.45 MHz | tt | met |
+| function_corners: valid cycles, code 16 | at least 8 | 0 | every corner | missed (squarer spacing) |
+| tune_low: code 0 | at most 3 MHz | 2.84 MHz | ff_hot | met (extracted section) |
+| tune_high: code 31 | at least 6 MHz | 6.18 MHz | ss_cold | met (extracted section) |
+| quadrature, every code | at most 3 deg | 1.13 deg over 127 of 128 runs | ff_hot, code 30 | no figure at ss_cold, code 24 (operating point) |
+| spacing, every code | 85 to 95 deg | 80.96 and 103.5 deg | ss_cold code 4, ff_hot code 21 | missed (222 of 508 values) |
+| spacing_mismatch, 30 samples | 85 to 95 deg | 2 samples stop | tt, code 16 | missed |
+| harmonics, code 16 | at most -25 dBc | -26.95 dBc | tt | met |
+| startup, codes 0 and 31 | at most 20 us | no valid run | every corner | missed (squarer spacing) |
+| power, code 16 | at most 600 uW | 236 uW | tt | met |
 | model_agreement | at most 3 % | not built | | open |
-| duty (stretch), every code | 48 to 52 % | 51.5 % | ss_cold, code 0 | met |
-| ddcc_stability, codes 0 and 31 | at least 60 deg | 62.6 deg | tt, code 0 | met |
-| bias_startup | at most 5 us | 1.65 us | ss_cold | met |
+| duty (stretch), every code | 48 to 52 % | 47.2 and 53.4 % | ff_hot code 20, ss_cold code 5 | missed |
+| ddcc_stability, codes 0 and 31 | at least 60 deg | 65.8 deg | ff_hot, code 0 | met |
+| bias_startup | at most 5 us | 1.36 us | ss_cold | met |
 | logic and flow rows | | not built | | open |
 
-The rows of the project's own (conveyor headroom over the input range, harmonics at ss_cold and ff_hot, amplitude within 20 % over the code at each corner) are met in the same run, and squarer_offset is missed (sigma 15.6 mV against 0.9 mV).
+Of the rows of the project's own, the conveyor's input range, fold sinks, followers, Z headroom and tracking, and the harmonics at ss_cold and ff_hot (-25.4 dBc worst) are met; the saturation margins at ss_hot, the amplitude windows, Z mirror matching, the squarer offset (sigma 18.0 mV) and the envelope growth under mismatch are not. The drawn section's own row, allpass_top, is met in signoff/allpass.toml (SIGNOFF PASS in the same CI run).
 
-The whole list of figures, for every code and corner, is written by each run to build/signoff/gauq/spec/table.md. What is not met stands in signoff/pending, which CI prints.
+The whole list of figures, for every code and corner, is written by each run to build/signoff/gauq/spec/table.md. What is not met stands in signoff/pending, which CI prints. The crossings of the specified ranges and the changes of state (code, EN, supply ramp) are recorded in GAUQ Crossings and Changes of State.
 
 ## Tools
 
@@ -84,7 +84,9 @@ One bench at one corner can be run while designing with `signoff sim signoff/gau
 
 ## CI time
 
-The whole sign-off run (126 osc runs including 30 mismatch samples, 6 startup runs, 3 spectrum runs, the conveyor and bias benches, 30 squarer samples and the planted fault) took 15.3 minutes on 8 cores and 110 core-minutes of CPU in the same run, and .ci/run as a whole took 15.5 minutes. On 2 cores it would take about 55 minutes, an estimate from the core-minutes that was not run. The slowest benches are startup (about 2 minutes each, 21.5 us of transient) and osc at low codes (about 1 minute each); an osc run averages 40 s.
+Two clean-clone runs of .ci/run were made in this stop, both on 8 cores. The run of commit dd95a8a took 64.6 minutes on a machine shared with other simulations (gauq 3717 s, allpass 94 s) and 321 core-minutes of CPU. The run of commit f44bf9c, on an otherwise idle machine, took 40.3 minutes (gauq 2299 s, allpass 64 s) and 297 core-minutes. Both are over the budget of 30 minutes on 8 cores and 180 core-minutes; on 2 cores the second would take about 150 minutes, an estimate from its core-minutes that was not run, which is past CI's 120-minute limit. This stays open.
+
+The gauq run holds 158 osc runs (32 codes at four corners and 30 mismatch samples), 8 startup runs, 3 spectrum runs, the conveyor, bias, Z mirror and squarer benches (30 samples each where a row is under mismatch) and the planted fault. The slowest benches are startup at code 31 (about 8 minutes each on the shared machine) and osc at the low codes at ss_cold (about 2 minutes each); at tt, code 31 an osc run takes about 50 s. Merging the extracted section's parallel units made each osc run about 2.4 times faster; most of the remaining time is the evaluation of about 430 transistors at each Newton iteration.
 
 ## Layout
 
