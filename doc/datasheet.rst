@@ -119,14 +119,17 @@ inverter output. NOR gates hold both outputs low while EN is low.
 4 Characteristics
 =================
 
-All figures are from the schematic (transistors with junction areas and
-estimated wire loads) in ngspice, in the run named with each table. The
+The all-pass section is simulated from Magic's extraction of its drawn layout
+(parallel units merged by m); every other block from its schematic
+(transistors with junction areas and estimated wire loads), in ngspice. The
 corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and
-capacitors at their high values) and ff_hot (ff, 1.32 V, 105 C, low values).
+capacitors at their high values), ff_hot (ff, 1.32 V, 105 C, low values) and
+ss_hot (ss, 1.08 V, 105 C, low values).
 
 The figures of this section come from one whole sign-off run,
-`signoff run signoff/gauq.toml`, made by .ci/run on a clean clone of commit
-aa46f96 on 2026-12-24 (schematic, 8 cores, 15.3 minutes).
+`signoff run signoff/gauq.toml -j 8`, made by .ci/run on a clean clone of
+commit dd95a8a on 2026-12-24. The benches and cells of the present commit are
+those of that run.
 
 4.1 Oscillator
 --------------
@@ -148,89 +151,114 @@ of the two duty cycles.
      - Supply power (uW)
    * - tt
      - 0
-     - 1.59
-     - 0.17
-     - 85.2 to 94.4
-     - 50.1 to 51.4
-     - 66.5
-     - 200
+     - 1.72
+     - 0.61
+     - 83.4 to 96.1
+     - 50.1 to 52.1
+     - 55.4
+     - 212
    * - tt
      - 16
-     - 5.68
-     - 0.18
-     - 86.2 to 93.4
-     - 50.0 to 50.9
-     - 60.5
-     - 222
+     - 5.45
+     - 0.35
+     - 84.8 to 100.2
+     - 48.5 to 52.2
+     - 76.4
+     - 236
    * - tt
      - 31
-     - 9.27
-     - 0.28
-     - 86.2 to 92.9
-     - 50.1 to 50.7
-     - 57.9
-     - 242
+     - 9.20
+     - 0.25
+     - 86.3 to 96.3
+     - 49.1 to 51.0
+     - 60.9
+     - 257
    * - ss_cold
      - 0
-     - 1.11
-     - 0.09
-     - 84.5 to 94.0
-     - 50.4 to 51.5
-     - 47.9
-     - 111
+     - 1.14
+     - 0.78
+     - 83.2 to 95.6
+     - 50.3 to 52.0
+     - 40.9
+     - 119
    * - ss_cold
      - 16
-     - 3.96
-     - 0.33
-     - 85.3 to 93.4
-     - 50.2 to 51.1
-     - 44.2
-     - 122
+     - 3.69
+     - 0.66
+     - 83.8 to 99.6
+     - 48.9 to 52.4
+     - 55.3
+     - 131
    * - ss_cold
      - 31
-     - 6.44
-     - 0.58
-     - 83.7 to 93.0
-     - 50.7 to 51.3
-     - 43.3
-     - 133
+     - 6.18
+     - 0.24
+     - 84.3 to 96.1
+     - 49.7 to 51.5
+     - 46.2
+     - 142
    * - ff_hot
      - 0
-     - 2.42
+     - 2.84
      - 0.32
-     - 86.0 to 94.1
-     - 50.0 to 51.3
-     - 83.8
-     - 338
+     - 84.5 to 96.2
+     - 49.8 to 52.0
+     - 72.8
+     - 359
    * - ff_hot
      - 16
-     - 7.92
-     - 0.13
-     - 87.5 to 93.3
-     - 49.7 to 50.6
-     - 78.4
-     - 377
+     - 7.70
+     - 0.36
+     - 84.8 to 100.8
+     - 48.4 to 52.5
+     - 110.7
+     - 400
    * - ff_hot
      - 31
-     - 12.85
-     - 0.38
-     - 88.0 to 92.8
-     - 49.6 to 50.1
-     - 67.0
-     - 413
+     - 12.63
+     - 1.12
+     - 86.5 to 99.0
+     - 48.0 to 51.4
+     - 96.5
+     - 438
+   * - ss_hot
+     - 0
+     - 2.03
+     - 0.67
+     - 84.2 to 94.6
+     - 50.3 to 51.6
+     - 60.4
+     - 244
+   * - ss_hot
+     - 16
+     - 6.02
+     - 0.31
+     - 83.8 to 97.8
+     - 49.4 to 51.7
+     - 102.7
+     - 271
+   * - ss_hot
+     - 31
+     - 9.46
+     - 0.52
+     - 85.9 to 96.4
+     - 49.1 to 50.7
+     - 107.9
+     - 296
 
-The codes cover 3 to 6 MHz at every corner: the lowest code gives 2.42 MHz
-at ff_hot and the top code 6.44 MHz at ss_cold. The spacing misses 85 degrees
-at ss_cold in 27 of 384 values (worst 83.7 degrees at code 31), although the
-analog quadrature error is at most 0.6 degrees. The rest comes from the
-squarers, which switch at the mean of a Q waveform whose 2nd harmonic near
--25 dBc gives it a duty of about 51 % about its mean.
+The codes cover 3 to 6 MHz at every corner: the lowest code gives 2.84 MHz
+at ff_hot and the top code 6.18 MHz at ss_cold. The analog quadrature error is
+at most 1.13 degrees over 127 of the 128 runs; the osc run at ss_cold, code 24
+gave no figure, because its operating point did not converge. The squared
+spacings reach 80.96 to 103.5 degrees (222 of 508 values outside 85 to 95, at
+every corner): the squarers switch at the mean of I and Q, and their duty and
+delay errors are not removed (section 5).
 
 The two plots below come from the same run (drawn by doc/plots/make_plots.py).
 
 .. figure:: plots/frequency_vs_code.png
 
-   Frequency against the code at the three corners
+   Frequency against the code at the four corners
 
 .. figure:: plots/waveforms_tt_code16.png
 
@@ -239,8 +267,6 @@ The two plots below come from the same run (drawn by doc/plots/make_plots.py).
 4.2 Other benches
 -----------------
 
-The table below gives the other benches at each corner.
-
 .. list-table::
    :header-rows: 1
 
@@ -248,52 +274,54 @@ The table below gives the other benches at each corner.
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
    * - Largest harmonic of I, code 16 (dBc)
-     - -31.7
-     - -31.6
-     - -30.9
-   * - Phases valid after EN, code 0 / 31 (us)
-     - 5.1 / 5.4
-     - 8.2 / 8.3
-     - 3.1 / 3.4
-   * - Replica loop phase margin, code 0 / 31 (deg)
-     - 62.6 / 67.2
-     - 63.1 / 67.3
-     - 62.8 / 68.4
-   * - Replica loop unity-gain frequency (MHz)
-     - 208
-     - 175
-     - 228 to 231
+     - -27.0
+     - -27.9
+     - -25.4
+     - not run
+   * - Phases valid after EN, codes 0 and 31
+     - no valid run
+     - no valid run
+     - no valid run
+     - no valid run
+   * - Conveyor loop phase margin, code 0 / 31 (deg)
+     - 66.4 / 69.9
+     - 66.3 / 69.3
+     - 65.8 / 70.0
+     - 67.8 / 71.5
+   * - Replica tracking error spread (mV)
+     - 3.7
+     - 2.4
+     - 6.0
+     - 6.6
    * - Bias settling after EN (us)
-     - 1.34
-     - 1.65
-     - 1.21
-   * - iref and tdac supply current (uA)
-     - 2.1 and 9.6
-     - 1.3 and 5.7
-     - 3.3 and 15.3
-   * - VREF (V)
-     - 0.350
-     - 0.228
-     - 0.506
+     - 1.03
+     - 1.36
+     - 0.82
+     - 1.07
 
 4.3 Mismatch
 ------------
 
-In 30 fixed-seed mismatch samples at tt, code 16, the loop stopped in 9
-samples, and the squarer switching point spread with a sigma of 15.6 mV
-(29 of 30 samples of the squarer bench). The Z mirrors and the squarer
-comparator are not yet sized for matching, so neither row is met.
+In 30 fixed-seed mismatch samples at tt, code 16, two samples gave no whole
+cycle and one decayed at 6.7 %/cycle (Z mirror mismatch, review finding R13);
+the squarer switching point spread with a sigma of 18.0 mV (29 of 30 samples
+of the squarer bench). Neither row is met.
 
 5 Verification Status
 =====================
 
-The benches and rows are listed in signoff/gauq.toml, and everything that is
-not met or not built stands in signoff/pending. The all-pass section is not
-drawn yet, so the tuning rows are judged on the schematic. The real-number
-model, the test-mode logic and its flow are not built yet. The squarer's
-offset under mismatch (squarer_offset, spacing_mismatch) is not met: the
-present comparator has a minimum-size latch.
+The benches and rows are listed in signoff/gauq.toml and signoff/allpass.toml,
+and everything that is not met or not built stands in signoff/pending. The
+drawn all-pass section passes its own sign-off (DRC, LVS, extraction and
+allpass_top, at least 6.60 MHz at every corner). Not met: the squared spacing
+and everything that needs valid cycles (function_corners, startup, the
+recovery runs), the squarer offset, the Z mirror matching, the conveyor's
+saturation margins at ss_hot, the amplitude windows, and the loop at ff with
+slow passives at 1.32 V and 105 C, which decays (GAUQ Crossings and Changes of
+State, section 1). Two duty-locked squarers were simulated and not adopted.
+The real-number model, the test-mode logic and its flow are not built yet.
 
 6 Test Mode (planned)
 =====================

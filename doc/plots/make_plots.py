@@ -24,21 +24,22 @@ CORNERS = ("ss_cold", "tt", "ss_hot", "ff_hot")
 
 
 def frequency_by_code():
+    """Frequency of every osc run without mismatch, by corner and code. A run
+    that printed no frequency (its operating point failed) is left out and
+    named on the standard error."""
     table = {corner: {} for corner in CORNERS}
-    with open(SPEC / "values.csv") as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] != "quadrature":
-                continue
-            match = re.match(r"(\w+) code=(\d+)", row["where"])
-            if match:
-                table[match[1]].setdefault(int(match[2]), None)
-    for corner in CORNERS:
-        for code in table[corner]:
-            log = SPEC / f"osc/{corner}_code_{code}/post.log"
-            found = re.search(r"freq_mhz = ([0-9.eE+-]+)", log.read_text())
-            if not found:
-                sys.exit(f"no frequency in {log}")
-            table[corner][code] = float(found[1])
+    for folder in sorted((SPEC / "osc").iterdir()):
+        match = re.fullmatch(r"(\w+?)_code_(\d+)", folder.name)
+        if not match or match[1] not in table:
+            continue
+        log = folder / "post.log"
+        found = re.search(r"freq_mhz = ([0-9.eE+-]+)", log.read_text()) if log.exists() else None
+        if not found:
+            print(f"make_plots.py: no frequency in {folder.name}, left out", file=sys.stderr)
+            continue
+        table[match[1]][int(match[2])] = float(found[1])
+    if not any(table.values()):
+        sys.exit(f"make_plots.py: no osc run in {SPEC / 'osc'}")
     return table
 
 
