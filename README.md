@@ -71,7 +71,7 @@ Two commands do all the set-up on a fresh machine and run from the project's roo
 | Command | What it does |
 |---|---|
 | `make osc` | Runs the macro at typical, code 16, and prints its frequency, the four phase spacings, the quadrature error and the supply power |
-| `make test` | Runs the measurement and rule-check tests, draws the all-pass section (`make layout`), measures LU.b and the wide-line spacing on it (`make rules`), then `signoff run` whole on every configuration in signoff/ (allpass.toml, gauq.toml), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
+| `make test` | Runs the measurement and rule-check tests, draws the all-pass section (`make layout`), extracts it with Magic and merges its parallel units (`make extract`), measures LU.b and the wide-line spacing on it (`make rules`), then `signoff run` whole on every configuration in signoff/ (allpass.toml, gauq.toml), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
 
 Two longer runs are kept out of CI; their tables are recorded in GAUQ Crossings and Changes of State:
 
