@@ -84,7 +84,7 @@ One bench at one corner can be run while designing with `signoff sim signoff/gau
 
 ## CI time
 
-Three clean-clone runs of .ci/run were made in this stop, all on 8 cores. The last, of commit c4baac2 (the present benches and cells), passed: SIGNOFF PASS for allpass (77 s) and SIGNOFF OPEN for gauq (2545 s), 44.7 minutes in all and 335 core-minutes of CPU, with a helper's simulations on the same machine. The two before it: the run of commit dd95a8a took 64.6 minutes on a machine shared with other simulations (gauq 3717 s, allpass 94 s) and 322 core-minutes of CPU. The run of commit f44bf9c, on an otherwise idle machine, took 40.3 minutes (gauq 2299 s, allpass 64 s) and 298 core-minutes. Both are over the budget of 30 minutes on 8 cores and 180 core-minutes; on 2 cores the second would take about 150 minutes, an estimate from its core-minutes that was not run, which is past CI's 120-minute limit. This stays open.
+Three clean-clone runs of .ci/run were made in this stop, all on 8 cores. The last, of commit c4baac2 (the present benches and cells), passed: SIGNOFF PASS for allpass (77 s) and SIGNOFF OPEN for gauq (2545 s), 44.7 minutes in all and 335 core-minutes of CPU, on a machine running no other simulation. The two before it: the run of commit dd95a8a took 64.6 minutes on a machine shared with other simulations (gauq 3717 s, allpass 94 s) and 322 core-minutes of CPU. The run of commit f44bf9c, on an otherwise idle machine, took 40.3 minutes (gauq 2299 s, allpass 64 s) and 298 core-minutes. Both are over the budget of 30 minutes on 8 cores and 180 core-minutes; on 2 cores the second would take about 150 minutes, an estimate from its core-minutes that was not run, which is past CI's 120-minute limit. This stays open.
 
 The gauq run holds 158 osc runs (32 codes at four corners and 30 mismatch samples), 8 startup runs, 3 spectrum runs, the conveyor, bias, Z mirror and squarer benches (30 samples each where a row is under mismatch) and the planted fault. The slowest benches are startup at code 31 (over 8 minutes each on the shared machine) and osc at the low codes at ss_cold (about 2 minutes each); at tt, code 31 an osc run takes about 50 s. Merging the extracted section's parallel units made each osc run about 2.4 times faster; most of the remaining time is the evaluation of about 430 transistors at each Newton iteration.
 
