@@ -37,7 +37,7 @@ def number(text):
     """A SPICE number with an optional scale letter, as Magic writes it."""
     body = text.lower()
     scale = ""
-    if body and body[-1] in SUFFIX and body[-1] != "":
+    if body and body[-1] in SUFFIX:
         body, scale = body[:-1], body[-1]
     try:
         return float(body) * SUFFIX[scale]
@@ -59,7 +59,7 @@ def parse_mos(line, lineno):
     for key in ("w", "l", "as", "ad", "ps", "pd"):
         if key not in params:
             raise NetlistError(f"line {lineno}: transistor {name} has no {key}")
-    if params.get("m", "1") != "1":
+    if params.pop("m", "1") != "1":
         raise NetlistError(f"line {lineno}: transistor {name} already has m")
     return name, drain, gate, source, bulk, model, params
 
@@ -84,8 +84,7 @@ def merge(lines):
                 drain, source = source, drain
                 params["as"], params["ad"] = params["ad"], params["as"]
                 params["ps"], params["pd"] = params["pd"], params["ps"]
-            sizes = tuple((key, number(value)) for key, value in sorted(params.items())
-                          if key not in ("m",))
+            sizes = tuple((key, number(value)) for key, value in sorted(params.items()))
             key = (model, drain, gate, source, bulk, sizes)
             if key not in groups:
                 groups[key] = {"line": len(out), "name": name, "params": params, "count": 0}
