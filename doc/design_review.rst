@@ -12,7 +12,7 @@ and the test or run that covers it. A second review of the plan added the
 cases of the test logic (T1, T2), and the first circuit added R12 and R13. The
 first circuit was then reviewed against its netlists, its sign-off run and
 runs of its benches at the crossings of the specified ranges, which added R14
-to R24.
+to R24. The run of `make crossings` on the drawn section added R25.
 
 2 Findings
 ==========
@@ -232,6 +232,20 @@ built yet and the item stands in signoff/pending.
        to 71 degrees of phase margin (tt, ss_cold, ff_hot). The buffer of the present squarer
        is a unity-gain amplifier with no phase-margin figure.
      - to come
+   * - R25
+     - At ff, 1.32 V and 105 C with passives wcs (a crossing that no
+       sign-off corner holds) the loop decays by 17.5 % a cycle at code 31
+       and 1.5 % at code 16, so the macro stops. R1z, the rppd in series
+       with C1, gives the lead that cancels the drawn conveyors' lag, and
+       it is largest at wcs and 105 C where the fast conveyors need the
+       least.
+     - serious
+     - Not fixed. A shorter rppd and an rppd with an rhigh share were
+       simulated (note "Loop Gain at ff with Slow Passives"); each moved
+       the failure to another corner. The fix is a zero resistor that
+       follows the conveyors' transconductance.
+     - `make crossings` (present, failing at ff_wcs_hot); listed in
+       signoff/pending as crossing_ff_wcs_hot
    * - T1
      - A repeated production test can return the previous result: with PH0
        stopped, stale counts and check flags survive a new test_en pulse.
