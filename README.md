@@ -94,7 +94,7 @@ The gauq run holds 158 osc runs (32 codes at four corners and 30 mismatch sample
 |---|---|
 | cells/ | One hand-written subcircuit a block: ddcc, allpass, iref, tdac, squarer, gauq |
 | layout/ | allpass.py, the KLayout script that draws the all-pass section; merge_parallel.py, which writes Magic's extraction of it with each group of parallel units as one transistor with m (`make extract`); check_rules.py, the LU.b and wide-line spacing check |
-| benches/ | ngspice decks, the waveform measurements in benches/measure/, and the configurations of the runs outside CI (crossings.toml, recovery.toml) |
+| benches/ | ngspice decks, the waveform measurements in benches/measure/, and the configurations of the runs outside CI (crossings.toml, recovery.toml), and gauq_cells.toml, the netlists that these and signoff/gauq.toml include |
 | signoff/ | gauq.toml and allpass.toml, the locked limits gauq.limits.toml and allpass.limits.toml (unchanged copies) and the open list pending |
 | tests/ | Tests of the measurements, the rule check and the merge script, their inputs (tests/cases/), the planted faults (tests/faults/) and the sign-off script |
 | doc/ | Datasheet, design review findings, the crossings and changes of state, design notes (doc/notes/) and plots with their generators (doc/plots/) |
