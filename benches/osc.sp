@@ -20,13 +20,26 @@
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
+* KLU in place of Sparse takes about 15 % off each run.
+option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10 klu
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
 
-* Probe three periods of the slowest estimate, measure one period of I from
-* the rises after the kick (which ends at 78 ns), then
-* run on for nine more. A latch flip inside a long step stopped the
-* run with "timestep too small", so the step is held to 2 ns at the low codes.
+* ---- Operating point --------------------------------------------------------
+* Below 0 C gmin stepping fails at most codes, and at ss_cold, code 24 the
+* source stepping that follows it failed as well, where source stepping alone
+* converges. Source stepping therefore goes first there. Elsewhere gmin
+* stepping converges and is kept, because the figures move by up to 2
+* degrees with the path that the operating point takes.
+if $temp lt 0
+  option gminsteps=0
+end
+
+* ---- Time step --------------------------------------------------------------
+* 1/60 of the estimated period and at most 2 ns, because a latch flip inside
+* a long step stopped the run with "timestep too small". Below 2.5 MHz the
+* 2 ns cap gave up to 480 steps a period, so there the step is 1/200 of the
+* estimated period. That is at least 130 steps of the real period, and it
+* moved the spacings at code 0 by less than 0.3 degree.
 let fstep = fnom
 if $temp lt 0
   let fstep = 0.75*fnom
@@ -38,6 +51,17 @@ let tmax = 1/(60*fstep)
 if tmax gt 2e-9
   let tmax = 2e-9
 end
+if tmax lt 1/(200*fstep)
+  let tmax = 1/(200*fstep)
+end
+
+* ---- Probe and run length ---------------------------------------------------
+* Probe three periods of the slowest estimate, measure one period of I from
+* the rises after the kick (which ends at 78 ns), then run on for nine more.
+* The figures are taken over the last eight whole cycles. At the fast corners
+* the kick has not settled there yet (ff_hot, code 31 still grows by 3 % a
+* cycle), so a run cut to the cycles of the slowest corner moved the
+* frequency by up to 3.6 % and the run length is left as it is.
 stop when time > $&tprobe
 tran $&tmax $&tlong 0 $&tmax
 let imid = mean(v(xdut.i))
@@ -48,7 +72,7 @@ delete all
 stop when time > $&tend
 resume
 
-* Power over the whole cycles after the probe
+* ---- Power over the whole cycles after the probe ---------------------------
 meas tran isup_avg avg i(vsup) from=$&tprobe to=$&tend
 let power_uw = -isup_avg*vsupply*1e6
 echo "power_uw = $&power_uw"

@@ -6,6 +6,8 @@
 .include cells/gauq.spice
 
 .param code = 0
+.param fnom = {1.4e6 + 0.214e6*code}
+.csparam fnom = {fnom}
 
 * ---- Supplies ---------------------------------------------------------------
 * VDD ramps in 0.5 us through 2 Ohm. EN follows 1 us after VDD is up.
@@ -26,11 +28,30 @@ vc0     c0r    0      pwl(0 0 0.5u {vdd*(code           - 2*floor(code/2))})
 
 .control
 set num_threads=1
-* No rshunt: it would give the start-up nodes a path to ground.
-option method=gear reltol=1e-3 gmin=1e-10
+* No rshunt: it would give the start-up nodes a path to ground. KLU in place
+* of Sparse takes about 15 % off the run.
+option method=gear reltol=1e-3 gmin=1e-10 klu
 save v(en) v(ph0) v(ph90) v(ph180) v(ph270)
+
+* ---- Time step --------------------------------------------------------------
+* 2 ns, because a latch flip inside a long step stopped the run with "timestep
+* too small". fnom is a low estimate of the frequency, scaled by temperature
+* as in osc. Below 2.5 MHz the step is 1/200 of its period, where 2 ns gave
+* up to 480 steps a period.
+let fstep = fnom
+if $temp lt 0
+  let fstep = 0.75*fnom
+end
+if $temp gt 60
+  let fstep = 1.3*fnom
+end
+let tmax = 2e-9
+if tmax lt 1/(200*fstep)
+  let tmax = 1/(200*fstep)
+end
+
 * The run ends 20 us after EN, at the limit, so a later start gives no figure.
-tran 2n 21.5u 0 2n uic
+tran $&tmax 21.5u 0 $&tmax uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(en) v(ph0) v(ph90) v(ph180) v(ph270)
