@@ -28,9 +28,8 @@ vc0     c0r    0      pwl(0 0 0.5u {vdd*(code           - 2*floor(code/2))})
 
 .control
 set num_threads=1
-* No rshunt: it would give the start-up nodes a path to ground. KLU in place
-* of Sparse takes about 15 % off the run.
-option method=gear reltol=1e-3 gmin=1e-10 klu
+* No rshunt: it would give the start-up nodes a path to ground.
+option method=gear reltol=1e-3 gmin=1e-10
 save v(en) v(ph0) v(ph90) v(ph180) v(ph270)
 
 * ---- Time step --------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 The first whole-macro runs stopped at the operating point ("timestep too small" at VDD). Three causes were found and fixed in turn.
 
-1. Some nodes had no DC path. Setting gmin to 1e-10 S and rshunt to 1e10 Ohm gives every node one. The load this puts on the integrator node is a loss of about 3e-5 rad, which is negligible. The operating point is still fragile at ss_cold: in the CI run of commit dd95a8a the osc run at ss_cold, code 24 failed in gmin stepping, source stepping and the transient fallback ("timestep too small"), and 24 other ss_cold runs needed source stepping. At DC the integrator node is held only by rshunt inside the loop. Raising gminsteps and srcsteps to 100, itl1 and itl6 to 500, or gmin to 1e-9 S did not help that run. rshunt at 1e9 Ohm let it converge, but in the CI run of commit f44bf9c the failure moved to ss_cold, code 6, and the squared spacings at ss_cold moved by up to 9 degrees (84.3 to 75.5 degrees worst at code 31), which shows a node that depends on the shunt; it was set back to 1e10 Ohm and the cause is not found. The quadrature row, which only that run leaves unmeasured, stands in signoff/pending.
+1. Some nodes had no DC path. Setting gmin to 1e-10 S and rshunt to 1e10 Ohm gives every node one. The load this puts on the integrator node is a loss of about 3e-5 rad, which is negligible. The operating point stayed fragile at ss_cold: in the CI run of commit dd95a8a the osc run at ss_cold, code 24 failed in gmin stepping, source stepping and the transient fallback ("timestep too small"), and 24 other ss_cold runs needed source stepping. Raising gminsteps and srcsteps to 100, itl1 and itl6 to 500, or gmin to 1e-9 S did not help that run. rshunt at 1e9 Ohm let it converge, but in the CI run of commit f44bf9c the failure moved to ss_cold, code 6, and the squared spacings at ss_cold moved by up to 9 degrees, so it was set back to 1e10 Ohm. The cause and the fix are in the section on the operating point at ss_cold below.
 2. At DC each squarer input equals its own mean, so its latch had three solutions and Newton could not pick one. The bench harness of osc and spectrum held the latch and output nodes of both squarers with .ic in the state with PH0 and PH90 low, and released them at the start of the transient.
 3. During the transient, a latch flip inside one time step stopped the run (the failing points always showed the squarer latch nodes crossing and its output node rising by 0.3 V in one step). Holding the step to 2 ns at the low codes fixed some cases. Larger loads on the latch and output nodes of the squarer (6 fF and 10 fF) fixed the rest.
 
@@ -22,3 +22,56 @@ The kick was a fixed 56 fC into C2, about 70 mV on I. At ss, -40 C, code 0 the f
 With the drawn all-pass section in place an osc run took 90 to 340 s. ngspice's rusage at tt, code 31 showed where: 98 s of analysis, 88 s of it loading the matrix (8378 iterations on 3587 equations), because Magic extracts every unit and finger as a transistor of its own, 801 in the section against 123 in its schematic. Lifting the 2 ns cap on the time step changed neither the time nor the figures at ss_cold, code 0, so the step was not the cost.
 
 `make extract` now writes Magic's netlist again with each group of identical parallel units (same nets, sizes, areas and perimeters) as one transistor with m set to the group's size (layout/merge_parallel.py, 139 transistors), and signoff/gauq.toml simulates that netlist. The kit's model takes m as that many copies, and its mismatch sigma scales with 1/sqrt(m w l), the same as for the units together. A first cut summed the widths into one many-finger device instead; an AC run of 44 units of 0.15u/0.15u against one device of 6.6u with ng=44 showed 28 % less gate capacitance in the latter, and osc at tt, code 31 moved from 9.18 to 9.62 MHz and from 60.7 to 41.2 mV, so that cut was dropped. With m, the same AC run matched to 9 digits, and osc at tt, code 31 gave 9.198 MHz, 60.9 mV, spacings 86.3 to 96.3 degrees and +0.48 %/cycle in 54 s, against 9.180 MHz, 60.7 mV, 86.4 to 96.5 degrees and +0.45 %/cycle in 132 s with Magic's netlist (single runs on a shared machine). signoff/allpass.toml still signs the section off on Magic's own netlist.
+
+## Operating point at ss_cold
+
+Direct Newton fails at every corner, because the DC level of I is held only by the shunt and the output conductance of the Z mirror inside the loop. ngspice then tries dynamic gmin stepping, true gmin stepping, source stepping and a transient, in that order. At ss_cold both gmin methods fail at 24 of the 32 codes. At code 24 the source stepping that follows them failed as well, and so did the transient, whereas source stepping alone converges there in 1544 iterations. The methods that fail leave a state from which source stepping can fail, so the osc bench now skips gmin stepping below 0 C (`option gminsteps=0`) and starts with source stepping. Single runs at ss_cold (`signoff sim signoff/gauq.toml osc --corner ss_cold --samples 0 --at code=N`) then converged at codes 0, 2, 6, 16, 23, 24 and 25, and code 24 gives 4.912 MHz, 0.52 degree of quadrature error and -0.05 %/cycle. The operating point now takes 1500 to 3000 iterations (codes 0, 2, 6 and 24), against 4600 to 5200 where gmin stepping failed first (codes 2 and 23) and 1900 where it converged (codes 0 and 6).
+
+Other fixes were tried on code 24 and dropped. A nodeset of every node, taken from the converged code 23, still needed gmin and source stepping. A transient fallback with shorter steps (ngspice's `optran`) converged, but it left I 30 to 55 mV from its DC level, so the run would start from a snapshot of the oscillation.
+
+The figures depend on the path that the operating point takes. Within reltol = 1e-3 the DC level of I is free by several millivolts (ss_cold, code 0: 199.8 mV after gmin stepping, 205.3 mV after source stepping), and the mean references of the squarers start from it and settle with a time constant of 1.3 us, so the spacings in the measured cycles move with it. Source stepping also leaves the squarer .ic nodes free, so the latches start in the other state. Where gmin stepping had failed before (codes 16, 23 and 25) the spacings moved by less than 0.15 degree. Where it had converged (codes 0 and 6, and 1, 3, 11, 15, 19 and 22 that were not run) they moved by up to 1.9 degrees, and the frequency by up to 0.15 %. At the other corners gmin stepping converges and is kept, because skipping it there moved ff_hot, code 31 by 0.35 % in frequency and 0.84 degree in spacing with nothing else changed.
+
+## Run cost
+
+In the CI run of commit c4baac2 the 158 osc runs took 195 core-minutes on a machine running 8 benches at once. Most of a run is the evaluation of the transistor models, so its cost follows the number of Newton iterations: the operating point, and the time points with about four iterations each. Three changes were made.
+
+1. Below 2.5 MHz (estimated) the step is 1/200 of the estimated period instead of 2 ns. At ss_cold, code 2 the 2 ns cap forced 5071 time points, against 2460 with a step of 1/150 and the same figures within 0.1 degree. Steps of 1/100 and 1/60 moved the spacings by 0.35 and 0.86 degree. The change reaches ss_cold codes 0 to 9, tt codes 0 to 5, and codes 0 to 2 at ff_hot and ss_hot. Elsewhere the step is unchanged.
+2. Source stepping first at ss_cold, as above.
+3. KLU in place of Sparse. At tt, code 16 it cut a run from 86 s to 74 s (direct ngspice runs of the same deck at the same time). The iterations are the same, so the figures move only by rounding, which still shifted one spacing at ff_hot, code 31 by 0.50 degree.
+
+The table below compares single runs of the old and the new deck, started in pairs so that both saw the same load on a shared machine, with the figures of the CI run of commit c4baac2. Times are the run's ngspice time in seconds.
+
+| Corner | Code | Old (s) | New (s) | f CI (MHz) | f new (MHz) | Quad. CI (deg) | Quad. new (deg) | Largest spacing change (deg) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 122 | 70 | 1.1381 | 1.1399 | 0.784 | 0.810 | +1.53 |
+| ss_cold | 2 | 155 | 92 | 1.4338 | 1.4333 | 0.791 | 0.793 | +0.19 |
+| ss_cold | 6 | | 85 | 2.1118 | 2.1143 | 0.766 | 0.788 | +1.86 |
+| ss_cold | 16 | 84 | 60 | 3.6876 | 3.6882 | 0.665 | 0.657 | -0.11 |
+| ss_cold | 23 | | 52 | 4.6263 | 4.6263 | 0.498 | 0.499 | -0.13 |
+| ss_cold | 24 | | 58 | none | 4.9117 | none | 0.516 | |
+| ss_cold | 25 | | 59 | 4.9795 | 4.9790 | 0.470 | 0.475 | -0.14 |
+| tt | 0 | 101 | 73 | 1.7212 | 1.7208 | 0.613 | 0.611 | +0.19 |
+| tt | 16 | | 65 | 5.4523 | 5.4536 | 0.350 | 0.339 | -0.23 |
+| ff_hot | 0 | 101 | 77 | 2.8430 | 2.8420 | 0.317 | 0.324 | +0.25 |
+| ff_hot | 31 | 62 | 52 | 12.6314 | 12.6360 | 1.121 | 1.144 | -0.50 |
+| ss_hot | 0 | | 82 | 2.0349 | 2.0347 | 0.671 | 0.668 | -0.06 |
+
+Mismatch samples 1 and 2 at tt, code 16 (`--samples 2`, because the tool takes no single sample) change only solver. They moved by at most 0.03 % in frequency, 0.016 degree in quadrature and 0.20 degree in spacing, and took 54 and 45 s.
+
+The ratios of the pairs (0.58 for ss_cold codes 0 to 9, 0.71 for the other ss_cold codes, 0.74 for the low codes of the other corners and 0.85 for the 114 runs that only change solver) applied to the CI times give an estimate of 154 core-minutes for the 158 osc runs, against 195. This is an estimate; the whole set was not run.
+
+The run length was not cut. Ending every run 12.4 measured periods after the start, which keeps the measured cycles of ss_cold where they were, moved ff_hot, code 31 by 3.6 % in frequency and 15.6 mV in amplitude, ss_hot, code 0 by 0.28 % and tt, code 16 by 0.29 %. At the fast corners the kick has not settled in the measured cycles (ff_hot, code 31 still grows by 3 %/cycle), so the figures follow the window. A looser truncation error (trtol = 12) cut the iterations at tt, code 16 by 24 % and moved one spacing by 0.47 degree. It was not adopted.
+
+
+## Start-up run cost
+
+The startup bench starts from zero with `uic`, ramps VDD, raises EN at 1.5 us and must end 20 us later, at the limit. In the CI run of commit c4baac2 its 8 runs took 54 core-minutes, 38 of them at code 31. With the 2 ns cap a code-0 run held 11300 to 12200 time points, almost all at the cap. The step now follows the same rule as in osc, 1/200 of the estimated period below 2.5 MHz, which reaches code 0 at every corner and leaves code 31 unchanged.
+
+The table below compares single runs of the old and the new deck, started in pairs on a shared machine. Neither deck gives a figure, because no cycle has all its spacings within 85 to 95 degrees, so the runs are compared cycle by cycle.
+
+| Corner | Code | Old (s) | New (s) | Time points | Valid flags of every cycle | Phase positions, last 10 cycles |
+|---|---|---|---|---|---|---|
+| tt | 0 | 171 | 130 | 11616 to 6843 | the same (none valid) | within 0.51 degree |
+| ss_cold | 0 | 174 | 99 | 11263 to 5046 | the same (none valid) | within 0.41 degree |
+
+The ss_cold run also had KLU. The oscillation builds up from numerical noise, so its phase against EN moved by 15 ns (tt) and 35 ns (ss_cold), while the spacings did not. KLU was tried on startup at ff_hot, code 31 and dropped: it took 477 s against 493 s with 17224 against 17245 time points, and it changed which 2 of the 227 cycles were valid, because the phase positions there scatter by about 2 degrees from cycle to cycle at 40 steps a period. At code 31 the time points are set by the squarer edges (9945 of 17245 steps are shorter than the cap), so the deck cannot cut that run without a looser truncation error. With the code-0 ratios (0.57 to 0.76) applied to the CI times, startup is estimated at about 48 core-minutes, against 54.
