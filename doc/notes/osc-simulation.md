@@ -56,6 +56,8 @@ The table below compares single runs of the old and the new deck, started in pai
 | ff_hot | 31 | 62 | 52 | 12.6314 | 12.6360 | 1.121 | 1.144 | -0.50 |
 | ss_hot | 0 | | 82 | 2.0349 | 2.0347 | 0.671 | 0.668 | -0.06 |
 
+Further single runs of the new deck at ss_cold codes 1, 9 and 31, tt code 5 and code 2 at ff_hot and ss_hot converged and stayed within 0.02 % and 0.2 degree of the CI figures, except ss_cold code 1, where gmin stepping had converged before. It moved by 0.14 % and 1.33 degrees.
+
 Mismatch samples 1 and 2 at tt, code 16 (`--samples 2`, because the tool takes no single sample) change only solver. They moved by at most 0.03 % in frequency, 0.016 degree in quadrature and 0.20 degree in spacing, and took 54 and 45 s.
 
 The ratios of the pairs (0.58 for ss_cold codes 0 to 9, 0.71 for the other ss_cold codes, 0.74 for the low codes of the other corners and 0.85 for the 114 runs that only change solver) applied to the CI times give an estimate of 154 core-minutes for the 158 osc runs, against 195. This is an estimate; the whole set was not run.
