@@ -63,6 +63,8 @@ def read_subckt(path, name):
 
 DDCC_PORTS, DDCC = read_subckt("cells/ddcc.spice", "ddcc")
 ALLPASS_PORTS, ALLPASS = read_subckt("cells/allpass.spice", "allpass")
+ZERO = {name: device for name, device in ALLPASS.items() if device["model"].startswith("sg13_lv")}
+DEVICES = dict(DDCC, **ZERO)
 
 # ---- Rules and pitches -------------------------------------------------------
 # Values in um. Track and trunk pitches leave the wide-line spacing of every
@@ -218,17 +220,38 @@ TRUNKS = ["Y1", "VBP", "Y2", "VBCP", "Y3", "VBN", "", "X", "", "VBCN", "", "Z", 
           "NA", "NB", "NDA", "S1", "S2"]
 
 
-def all_pieces():
-    for row in ROWS:
+# ---- Zero slice floorplan ----------------------------------------------------
+# The follower and sink units of the lead zero, drawn as the conveyor's X
+# stage is. The sinks stand in two columns beside each other.
+
+ZERO_SINKS = [("xzs", 2)] * (int(ZERO["xzs"]["params"]["ng"]) // 2)
+ZERO_ROWS = [
+    {"kind": "n",
+     "tracks": ["VSS", "TB", "", "XZ"],
+     "groups": [("VSS", [
+         {"stack": [("dummy", "xzs", 2)] + ZERO_SINKS[:len(ZERO_SINKS) // 2 + 1] + [("dummy", "xzs", 2)],
+          "lines": {"TB": -1.2, "VSS": 0.15, "XZ": 4.6}},
+         {"stack": [("dummy", "xzs", 2)] + ZERO_SINKS[len(ZERO_SINKS) // 2 + 1:] + [("dummy", "xzs", 2)],
+          "lines": {"TB": -1.2, "VSS": 0.15, "XZ": 4.6}}])]},
+    {"kind": "n",
+     "tracks": ["XZ", "", "VDD", "", "VSS"],
+     "groups": [("VSS", [("dummy", "xzf", 1), ("xzf", int(ZERO["xzf"]["params"]["ng"])), ("dummy", "xzf", 1)])]},
+]
+ZERO_TRUNKS = ["XZ", "", "TB", "", "VSS", "VDD"]
+ZERO_PORTS = ["XZ", "TB", "VSS", "VDD"]
+
+
+def all_pieces(rows):
+    for row in rows:
         for _, pieces in row["groups"]:
             for piece in pieces:
                 for unit in (piece["stack"] if isinstance(piece, dict) else [piece]):
                     yield unit
 
 
-def fingers_total():
+def fingers_total(rows):
     counts = {}
-    for unit in all_pieces():
+    for unit in all_pieces(rows):
         if unit[0] != "dummy":
             counts[unit[0]] = counts.get(unit[0], 0) + unit[1]
     return counts
@@ -237,7 +260,7 @@ def fingers_total():
 # ---- Device pieces -----------------------------------------------------------
 
 def finger_size(name, totals):
-    params = DDCC[name]["params"]
+    params = DEVICES[name]["params"]
     width, length = microns(params["w"]), microns(params["l"])
     fingers = int(params.get("ng", "1"))
     if fingers > 1 and totals[name] != fingers:
@@ -254,10 +277,10 @@ def place_unit(cell, unit, tap_net, x, y, totals):
         nets = {"d": tap_net, "g": tap_net, "s": tap_net}
     else:
         name, fingers = unit
-        d, g, s, _ = DDCC[name]["nodes"]
+        d, g, s, _ = DEVICES[name]["nodes"]
         nets = {"d": d, "g": g, "s": s}
     finger, length = finger_size(name, totals)
-    kind = "pmos" if "pmos" in DDCC[name]["model"] else "nmos"
+    kind = "pmos" if "pmos" in DEVICES[name]["model"] else "nmos"
     params = {"w": "%.3fu" % (finger * fingers), "l": "%.3fu" % length, "ng": str(fingers)}
     variant = pcell(cell, kind, params, x, y)
     columns = [((c[0] + c[2]) / 2 + x, c[3] + y, nets["s"] if index % 2 == 0 else nets["d"])
@@ -333,10 +356,10 @@ def draw_stack(cell, stack, tap_net, x, y, totals):
     return terminals, tap_x + 1.0, top + 0.4
 
 
-def draw_row(row, totals):
+def draw_row(row, totals, name):
     # One row in its own cell from x = 0, with its terminals for the channel.
     kind = row["kind"]
-    cell = layout.create_cell("ddcc_row%d" % ROWS.index(row))
+    cell = layout.create_cell(name)
     device_y = TAP_HEIGHT + TAP_GAP[kind]
     x = 0.0
     terminals = []
@@ -378,22 +401,24 @@ def draw_row(row, totals):
     return cell, terminals, x, row_top
 
 
-# ---- Conveyor cell -----------------------------------------------------------
+# ---- Block cells -------------------------------------------------------------
 
-def draw_ddcc():
-    cell = layout.create_cell("ddcc")
-    totals = fingers_total()
-    for name in DDCC:
-        if name not in totals:
-            fail("%s is not placed" % name)
-    rows = [draw_row(row, totals) for row in ROWS]
-    row_right = max(width for _, _, width, _ in rows)
+def draw_block(name, rows, trunks, ports, devices):
+    # Rows stacked from the bottom, their channels routed to Metal3 trunks on
+    # the right, and the port trunks rising to the cell's top.
+    cell = layout.create_cell(name)
+    totals = fingers_total(rows)
+    for device in devices:
+        if device not in totals:
+            fail("%s is not placed" % device)
+    rows_drawn = [draw_row(row, totals, "%s_row%d" % (name, index)) for index, row in enumerate(rows)]
+    row_right = max(width for _, _, width, _ in rows_drawn)
     trunk_x0 = row_right + 1.0
-    trunk_x = {net: trunk_x0 + index * TRACK for index, net in enumerate(TRUNKS) if net}
+    trunk_x = {net: trunk_x0 + index * TRACK for index, net in enumerate(trunks) if net}
 
     channel_tracks = []          # (net, y, x left, x right)
     y = 0.0
-    for row, (row_cell, terminals, width, row_top) in zip(ROWS, rows):
+    for index, (row, (row_cell, terminals, width, row_top)) in enumerate(zip(rows, rows_drawn)):
         shift = row_right - width
         cell.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(snap(shift), snap(y))))
         base = y + row_top + 0.5
@@ -401,7 +426,7 @@ def draw_ddcc():
         for net, tx, ty, layer in terminals:
             tx, ty = tx + shift, ty + y
             if net not in track_y:
-                fail("net %s has no track in row %d" % (net, ROWS.index(row)))
+                fail("net %s has no track in row %d of %s" % (net, index, name))
             if layer == "m1":
                 box(cell, "Metal1", tx - STUB / 2, ty - 0.05, tx + STUB / 2, track_y[net])
                 via1(cell, tx, track_y[net])
@@ -411,7 +436,7 @@ def draw_ddcc():
         for net in track_y:
             xs = [tx + shift for n, tx, _, _ in terminals if n == net]
             if not xs:
-                fail("track %s of row %d is unused" % (net, ROWS.index(row)))
+                fail("track %s of row %d of %s is unused" % (net, index, name))
             channel_tracks.append((net, track_y[net], min(xs), max(xs)))
         height = max(len(row["tracks"]) * TRACK + 0.5, CHANNEL_MIN[row["kind"]])
         y = base + height + 0.5
@@ -423,29 +448,30 @@ def draw_ddcc():
             box(cell, "Metal2", x_left - 0.2, ty - WIRE / 2, trunk_x[net] + 0.2, ty + WIRE / 2)
             via2(cell, trunk_x[net], ty)
             spans.setdefault(net, []).append(ty)
-        elif sum(net in r["tracks"] for r in ROWS) > 1:
-            fail("net %s spans rows and has no trunk" % net)
+        elif sum(net in r["tracks"] for r in rows) > 1:
+            fail("net %s spans rows of %s and has no trunk" % (net, name))
         else:
             box(cell, "Metal2", x_left - 0.2, ty - WIRE / 2, max(x_right + 0.2, x_left + 1.0), ty + WIRE / 2)
     for net, x in trunk_x.items():
         ys = spans.get(net)
         if not ys:
-            fail("trunk %s meets no track" % net)
-        high = top if net in DDCC_PORTS else max(ys) + 0.15
+            fail("trunk %s of %s meets no track" % (net, name))
+        high = top if net in ports else max(ys) + 0.15
         box(cell, "Metal3", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, high)
-    ports = {net: trunk_x[net] for net in DDCC_PORTS}
-    return cell, ports, top, max(trunk_x.values()) + 0.5
+    port_x = {net: trunk_x[net] for net in ports}
+    return cell, port_x, top, max(trunk_x.values()) + 0.5
 
 
-ddcc, DDCC_PORT_X, DDCC_TOP, DDCC_WIDTH = draw_ddcc()
+ddcc, DDCC_PORT_X, DDCC_TOP, DDCC_WIDTH = draw_block("ddcc", ROWS, TRUNKS, DDCC_PORTS, DDCC)
+zero, ZERO_PORT_X, ZERO_TOP, ZERO_WIDTH = draw_block("allpass_zero", ZERO_ROWS, ZERO_TRUNKS, ZERO_PORTS, ZERO)
 
 
 # ---- Section -----------------------------------------------------------------
-# ddcc2, ddcc3 and ddcc1 from the left. C1 and R1z sit at the left end, away
-# from the squarers, which take I and Q at the right end.
+# ddcc2, ddcc3 and ddcc1 from the left. C1 and the zero slice sit at the left
+# end, away from the squarers, which take I and Q at the right end.
 
 ORDER = ["xddcc2", "xddcc3", "xddcc1"]
-BUSES = ["VC", "", "", "VDD", "", "I", "", "VBP", "Q", "", "VBCP", "J", "", "VSS", "VBN", "VBCN",
+BUSES = ["VC", "", "XZ", "VDD", "", "I", "", "VBP", "Q", "", "VBCP", "J", "", "VSS", "VBN", "VBCN",
          "TB", "T0", "T1", "T2", "T3", "T4", "CB0", "CB1", "CB2", "CB3", "CB4"]
 
 top = layout.create_cell("allpass")
@@ -460,34 +486,40 @@ for index, name in enumerate(ORDER):
         via3(top, x, bus_y[net])
         bus_x[net].append(x)
 
-# ---- C1 and R1z --------------------------------------------------------------
-# R1z stands upright with its lower end on the VC bus, and its upper end
-# reaches the top plate of C1 on TopMetal1. The bottom plate goes to VSS.
+zero_offset = -ZERO_WIDTH - CELL_GAP
+top.insert(pya.DCellInstArray(zero.cell_index(), pya.DTrans(snap(zero_offset), 0)))
+for net, x in ZERO_PORT_X.items():
+    x += zero_offset
+    box(top, "Metal3", x - WIRE / 2, ZERO_TOP - 0.2, x + WIRE / 2, bus_y[net] + 0.15)
+    via3(top, x, bus_y[net])
+    bus_x[net].append(x)
+
+# ---- C1 ----------------------------------------------------------------------
+# The top plate reaches the VC bus through a Metal3 riser at the right of C1,
+# and the bottom plate sits on the XZ bus. The zero slice stands below C1.
 
 cap = ALLPASS["xc1"]["params"]
-res = ALLPASS["xr1z"]["params"]
-if ALLPASS["xc1"]["nodes"][1] != "VSS" or ALLPASS["xr1z"]["nodes"][:2] != ["VC", "VC1"]:
-    fail("C1 and R1z are no longer wired as drawn")
-res_length = microns(res["l"])
-res_x = -4.0
-res_y = bus_y["VC"] + 0.28
-pcell(top, "rppd", {"w": res["w"], "l": res["l"]}, res_x, res_y)
-terminal_x = res_x + microns(res["w"]) / 2
-stack(top, terminal_x, bus_y["VC"], 1, 4)
+if ALLPASS["xc1"]["nodes"][:2] != ["VC", "XZ"] or "xr1z" in ALLPASS:
+    fail("C1 is no longer wired as drawn")
+terminal_x = -3.75
+upper_y = bus_y["VC"] + 15.0
+box(top, "Metal3", terminal_x - WIRE / 2, bus_y["VC"] - 0.2, terminal_x + WIRE / 2, upper_y + 0.2)
+via3(top, terminal_x, bus_y["VC"])
+stack(top, terminal_x, upper_y, 3, 6)
 bus_x["VC"].append(terminal_x)
-upper_y = res_y + res_length + 0.28
-stack(top, terminal_x, upper_y, 1, 6)
 
 cap_width, cap_length = microns(cap["w"]), microns(cap["l"])
-cap_x = res_x - 4.0 - cap_width - 0.6
+cap_x = terminal_x - 4.25 - cap_width - 0.6
 cap_y = bus_y["VC"] - 0.3
 if upper_y + 0.82 > cap_y + cap_length - 0.03:
-    fail("R1z reaches above C1")
+    fail("VC riser reaches above C1")
+if cap_y < ZERO_TOP + 1.0:
+    fail("C1 overlaps the zero slice")
 pcell(top, "cmim", {"w": cap["w"], "l": cap["l"]}, cap_x, cap_y)
 box(top, "TopMetal1", cap_x + cap_width - 1.0, upper_y - 0.82, terminal_x + 0.82, upper_y + 0.82)
 for step in range(3):
-    square(top, "Via4", cap_x + 0.4 + step * 0.6, bus_y["VSS"], VIA / 2)
-bus_x["VSS"].append(cap_x + 0.2)
+    square(top, "Via4", cap_x + 0.4 + step * 0.6, bus_y["XZ"], VIA / 2)
+bus_x["XZ"].append(cap_x + 0.2)
 
 # ---- Buses and port labels ---------------------------------------------------
 

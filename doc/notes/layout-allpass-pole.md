@@ -38,6 +38,7 @@ signoff/allpass.toml allpass --corner CORNER --samples 0 --at code=31 -j 1`.
 | 5 | One gate bar across the replica and follower slices | 73 fF | 30 fF | 8.52 MHz | 6.03 MHz |
 | 6 | Redrawn for the resized conveyor, C1 and R1z unchanged | 77 fF | 32 fF | 8.96 MHz | 6.07 MHz |
 | 7 | C1 23.3 um square, R1z 8.3 kOhm (macro frequency with the extracted section) | 77 fF | 32 fF | 10.04 MHz | 6.65 MHz |
+| 8 | R1z replaced by the zero slice, C1 on XZ (note "Loop Gain at ff with Slow Passives") | 85 fF | 32 fF | 9.56 MHz | 6.49 MHz |
 
 Attempts 1 to 4 ran the bench's integrator conveyors as schematic. From
 attempt 4 on, the conveyor is also drawn alone and the bench's conveyors are
@@ -48,16 +49,19 @@ rhigh of 14.8 um, which keeps it equal to the reactance of C2 at 6 MHz.
 
 ## 4 Result
 
-With the drawing of attempt 7, `signoff run signoff/allpass.toml -j 1` passed
+With the drawing of attempt 8, `signoff run signoff/allpass.toml -j 2` passed
 DRC, LVS, extraction, the planted fault and the row at every corner. The
 following table gives f90 at code 31.
 
 | Corner | f90 |
 |---|---|
-| tt | 10.04 MHz |
-| ss_cold | 6.65 MHz |
-| ff_hot | 14.54 MHz |
-| ss_hot | 10.76 MHz |
+| tt | 9.56 MHz |
+| ss_cold | 6.49 MHz |
+| ff_hot | 13.51 MHz |
+| ss_hot | 10.39 MHz |
+
+The drawing of attempt 7 gave 10.04, 6.65, 14.54 and 10.76 MHz in the same
+order.
 
 Attempt 4 gave 5.01 MHz at ss_hot, where the schematic section itself gave
 5.66 MHz, because the conveyors left their operating point at 1.08 V and 105 C.

@@ -10,7 +10,7 @@ R1z (rppd, 7.5 kOhm at tt) in series with C1 gives the lead that cancels the lag
 
 ## 3 Attempts
 
-Each attempt was a single `signoff sim` osc run per point (crossing points through benches/crossings.toml), with the section's merged extraction and R1z changed in it and in the schematic.
+Attempts 0 to 2 were single `signoff sim` osc runs per point (crossing points through benches/crossings.toml), with the section's merged extraction and R1z changed in it and in the schematic.
 
 | Attempt | R1z | ff_wcs_hot, 31 | tt, 31 | ss_cold, 0 | ss_cold, 31 | ss_hot, 31 |
 |---|---|---|---|---|---|---|
@@ -20,6 +20,53 @@ Each attempt was a single `signoff sim` osc run per point (crossing points throu
 
 Attempt 2 keeps code 31 above 6 MHz at ss_cold and revives ff_wcs_hot, but rhigh spreads by about -25 % at bcs, so at ss_hot (bcs, 105 C) R1z falls to about 4 kOhm and the amplitude of I reaches 150 mV, twice its window, with the conveyor margins at ss_hot already short. Neither attempt was kept.
 
-## 4 What would mend it
+Attempt 3 replaced R1z by the X terminal of a follower slice (section 4). Its size was found on copies of the osc run decks of the CI run of commit c4baac2 (ff_wcs_hot from a `signoff sim` run of benches/crossings.toml), in which R1z was deleted from the merged extraction and C1 returned to the slice, drawn as schematic devices. Each cell gives the frequency, the amplitude of I and the envelope growth.
 
-A zero whose resistor tracks the conveyors' transconductance rather than a passive corner: a triode device, or the X terminal of a conveyor slice fed from the same bias, so that R1z scales with 1/gm over process, temperature and code (the plan's zero that tracks the code). That is a change to the section and its layout, not made yet.
+| Attempt | Slice units | ff_wcs_hot, 31 | tt, 31 | ss_cold, 0 | ss_cold, 31 | ss_hot, 31 |
+|---|---|---|---|---|---|---|
+| 3a | 37 | 9.19 MHz, 88.8 mV, +0.61 % | 8.73 MHz, 74.7 mV, +0.36 % | 1.14 MHz, 40.7 mV, -0.52 % | 6.40 MHz, 28.3 mV, -4.39 % | 9.35 MHz, 108.4 mV, +0.24 % |
+| 3b | 46 | 8.19 MHz, 128.4 mV, +0.52 % | | | 5.86 MHz, 56.8 mV, +0.04 % | |
+| 3c | 42 | 8.57 MHz, 113.9 mV, +0.73 % | 8.20 MHz, 93.1 mV, +0.48 % | 1.13 MHz, 42.8 mV, -0.35 % | 6.10 MHz, 46.3 mV, -0.62 % | 8.88 MHz, 125.5 mV, +0.25 % |
+
+Code 31 at ss_cold bounds the slice from both sides. Fewer units raise the zero's resistance, which lifts the frequency but takes the loop's excess gain (3a), and more units lower the frequency under 6 MHz (3b). The 42 units of 3c were drawn. Attempt 3d put a share of rppd back in series (rppd 0.5u x 5u with 64 slice units), so that the lead rises again at the hot corners. It gave 135.2 mV at ff_hot, code 16 against 143.1 mV for 3c and left code 31 at ss_cold at 6.07 MHz and -0.46 %, for 2.2 uA more, and was not kept.
+
+## 4 Fix
+
+C1 now returns to XZ, the source of an NMOS follower slice in the all-pass section, in place of R1z and VSS. The slice has 42 follower units (0.15 um by 0.15 um, gate and drain on VDD) and 42 sink units (0.6 um by 3 um on TB), the units and current density of the conveyor's X stage. The zero's resistance is then 1/gm of a follower at 4.2 uA, and it follows Rx2 and Rx3 over process and temperature. The sinks sit on TB and not on the code lines, so the zero stays fixed over the code as R1z did, and the macro's frequency at code 0 is kept. The slice adds 4.2 uA to the supply current.
+
+The following table compares the zero's resistance with Rx of one conveyor at code 31 and with R1z. Rx and the slice were taken by ngspice at 10 kHz from the schematic, biased by iref and tdac at each corner, and R1z by an operating point of the rppd alone.
+
+| Corner | Rx at code 31 | R1z | R1z / Rx | Slice | Slice / Rx |
+|---|---|---|---|---|---|
+| tt | 8.82 kOhm | 7.50 kOhm | 0.85 | 6.13 kOhm | 0.70 |
+| ss_cold | 12.25 kOhm | 8.17 kOhm | 0.67 | 8.46 kOhm | 0.69 |
+| ff_hot | 6.62 kOhm | 6.86 kOhm | 1.04 | 4.70 kOhm | 0.71 |
+| ss_hot | 8.12 kOhm | 6.86 kOhm | 0.84 | 5.83 kOhm | 0.72 |
+| ff_wcs_hot | 7.77 kOhm | 8.36 kOhm | 1.08 | 5.52 kOhm | 0.71 |
+
+The ratio of the slice to Rx stays within 0.69 to 0.72, where R1z moved from 0.67 at ss_cold to 1.08 at ff_wcs_hot. At ff_wcs_hot the conveyors are fast and C1 is high, so they need the least lead of all points, and there the slice gives 0.71 where R1z gave 1.08.
+
+## 5 Result
+
+The slice was drawn (note "All-pass section: floorplan"), extracted with `make extract` and run with `signoff sim signoff/gauq.toml osc --corner CORNER --samples 0 --at code=N -j 1` (ff_wcs_hot through benches/crossings.toml). The table gives the frequency, the amplitude of I, the envelope growth and the quadrature error, against the CI run of commit c4baac2 with R1z. The R1z figure at ff_wcs_hot, code 31 is a `signoff sim` run of benches/crossings.toml on commit ee3c6d0.
+
+| Corner, code | With R1z | With the slice |
+|---|---|---|
+| tt, 0 | 1.72 MHz, 55.4 mV, -0.23 %, 0.61 deg | 1.67 MHz, 64.5 mV, -0.04 %, 0.60 deg |
+| tt, 16 | 5.45 MHz, 76.4 mV, +0.08 %, 0.35 deg | 5.03 MHz, 95.9 mV, +0.05 %, 0.18 deg |
+| tt, 31 | 9.20 MHz, 60.9 mV, +0.48 %, 0.25 deg | 8.21 MHz, 92.8 mV, +0.46 %, 0.32 deg |
+| ss_cold, 0 | 1.14 MHz, 40.9 mV, -0.51 %, 0.78 deg | 1.13 MHz, 43.4 mV, -0.31 %, 0.80 deg |
+| ss_cold, 16 | 3.69 MHz, 55.3 mV, -0.03 %, 0.66 deg | 3.59 MHz, 59.2 mV, +0.06 %, 0.70 deg |
+| ss_cold, 31 | 6.18 MHz, 46.2 mV, -0.67 %, 0.24 deg | 6.11 MHz, 46.1 mV, -0.64 %, 0.33 deg |
+| ff_hot, 0 | 2.84 MHz, 72.8 mV, -0.07 %, 0.32 deg | 2.71 MHz, 92.1 mV, -0.00 %, 0.27 deg |
+| ff_hot, 16 | 7.70 MHz, 110.7 mV, +0.06 %, 0.36 deg | 6.90 MHz, 143.1 mV, -0.00 %, 0.42 deg |
+| ff_hot, 31 | 12.63 MHz, 96.5 mV, +3.01 %, 1.12 deg | 10.57 MHz, 152.1 mV, +0.37 %, 1.18 deg |
+| ss_hot, 0 | 2.03 MHz, 60.4 mV, -0.43 %, 0.67 deg | 1.99 MHz, 70.8 mV, -0.13 %, 0.71 deg |
+| ss_hot, 16 | 6.02 MHz, 102.7 mV, +0.02 %, 0.31 deg | 5.70 MHz, 118.0 mV, +0.02 %, 0.36 deg |
+| ss_hot, 31 | 9.46 MHz, 107.9 mV, +0.45 %, 0.52 deg | 8.89 MHz, 125.3 mV, +0.24 %, 0.44 deg |
+| ff_wcs_hot, 16 | -1.50 %, 0.75 deg (crossings document, section 1) | 5.33 MHz, 119.9 mV, +0.09 %, 0.54 deg |
+| ff_wcs_hot, 31 | 10.06 MHz, 10.5 mV, -17.40 %, 2.27 deg | 8.58 MHz, 113.5 mV, +0.72 %, 0.30 deg |
+
+The loop grows or holds at every point run, and tune_low and tune_high hold at the four corners. ff_wcs_hot now runs at 8.58 MHz and +0.72 %/cycle at code 31, and at +0.09 %/cycle at code 16. Code 31 at ss_cold keeps 6.11 MHz, 2 % above its limit, as before.
+
+The price is amplitude. The slice gives less lead than R1z at the fast and hot corners, so the excess gain rises there. The amplitude of I grows from 76.4 to 95.9 mV at tt, code 16, and the largest harmonic (`signoff sim signoff/gauq.toml spectrum --corner CORNER --samples 0 --at code=16 -j 1`) rises from -26.95 to -25.73 dBc at tt, from -25.39 to -24.67 dBc at ff_hot and from -27.90 to -27.23 dBc at ss_cold. ff_hot misses the project's harmonics_corners row (at most -25 dBc). A zero that held the harmonics at ff_hot would need a lead that also tracks C1, because ff_hot and ff_wcs_hot differ only in their passives. At code 16 R1z gave ff_hot -25.39 dBc and ff_wcs_hot -1.5 %/cycle, so no resistor that follows the transistors holds both. The power at tt, code 16 rises from 235.8 to 242.1 uW.
