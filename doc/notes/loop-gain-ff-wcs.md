@@ -69,4 +69,4 @@ The slice was drawn (note "All-pass section: floorplan"), extracted with `make e
 
 The loop grows or holds at every point run, and tune_low and tune_high hold at the four corners. ff_wcs_hot now runs at 8.58 MHz and +0.72 %/cycle at code 31, and at +0.09 %/cycle at code 16. Code 31 at ss_cold keeps 6.11 MHz, 2 % above its limit, as before. The other crossings of benches/crossings.toml were run at one code each and also hold: tt_1v08_hot, code 31 gave 8.52 MHz and +0.54 %/cycle (-0.94 % with R1z), ss_1v32_cold, code 31 6.59 MHz and +0.20 %, ss_bcs_cold, code 31 7.48 MHz and +0.19 %, and ff_1v08_hot, code 0 2.58 MHz and -0.02 %.
 
-The price is amplitude. The slice gives less lead than R1z at the fast and hot corners, so the excess gain rises there. The amplitude of I grows from 76.4 to 95.9 mV at tt, code 16, and the largest harmonic (`signoff sim signoff/gauq.toml spectrum --corner CORNER --samples 0 --at code=16 -j 1`) rises from -26.95 to -25.73 dBc at tt, from -25.39 to -24.67 dBc at ff_hot and from -27.90 to -27.23 dBc at ss_cold. ff_hot misses the project's harmonics_corners row (at most -25 dBc). A zero that held the harmonics at ff_hot would need a lead that also tracks C1, because ff_hot and ff_wcs_hot differ only in their passives. At code 16 R1z gave ff_hot -25.39 dBc and ff_wcs_hot -1.5 %/cycle, so no resistor that follows the transistors holds both. The power at tt, code 16 rises from 235.8 to 242.1 uW.
+The price is amplitude. The slice gives less lead than R1z at the fast and hot corners, so the excess gain rises there. The amplitude of I grows from 76.4 to 95.9 mV at tt, code 16, and the largest harmonic (`signoff sim signoff/gauq.toml spectrum --corner CORNER --samples 0 --at code=16 -j 1`) rises from -26.95 to -25.73 dBc at tt, from -25.39 to -24.67 dBc at ff_hot and from -27.90 to -27.23 dBc at ss_cold. ff_hot misses the project's harmonics_corners row (at most -25 dBc). A copy of the CI run's spectrum deck at ff_hot with R1z shortened to 9.93 um (4.70 kOhm, the slice's value there) gave -24.91 dBc, so the slice's own nonlinearity adds only 0.24 dB and the rest comes from the lower resistance. A zero that held the harmonics at ff_hot would need a lead that also tracks C1, because ff_hot and ff_wcs_hot differ only in their passives. At code 16 R1z gave ff_hot -25.39 dBc and ff_wcs_hot -1.5 %/cycle, so no resistor that follows the transistors holds both. The power at tt, code 16 rises from 235.8 to 242.1 uW.
