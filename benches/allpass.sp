@@ -1,4 +1,4 @@
-* GAUQ allpass bench: frequency at which Q lags I by 90 degrees
+* GAUQ allpass bench: frequency at which Q lags I by 90 degrees, supply rejection there
 * ----------------------------------------------------------------------------
 * allpass.sp  All-pass section alone, driven and loaded as in the loop
 * ----------------------------------------------------------------------------
@@ -56,5 +56,12 @@ let lag = -180/pi*cph(v(q)/v(i))
 meas ac f90 when lag=90 rise=1
 let f90_mhz = f90/1e6
 echo "f90_mhz = $&f90_mhz"
+
+* Supply to Q at f90
+alter vac acmag=0
+alter vsup acmag=1
+ac lin 1 $&f90 $&f90
+let supply_db = -db(v(q)/v(vdd))
+echo "supply_db = $&supply_db"
 .endc
 .end

@@ -222,23 +222,32 @@ TRUNKS = ["Y1", "VBP", "Y2", "VBCP", "Y3", "VBN", "", "X", "", "VBCN", "", "Z", 
 
 # ---- Zero slice floorplan ----------------------------------------------------
 # The follower and sink units of the lead zero, drawn as the conveyor's X
-# stage is. The sinks stand in two columns beside each other.
+# stage is. The sinks stand in two columns beside each other. The gate stack's
+# diode ends the second column, its replica flanks the followers, and its PMOS
+# feed has a row of its own.
 
 ZERO_SINKS = [("xzs", 2)] * (int(ZERO["xzs"]["params"]["ng"]) // 2)
+ZERO_DIODE = [("xzn", 2)] * (int(ZERO["xzn"]["params"]["ng"]) // 2)
+ZERO_LINES = {"TB": -1.2, "VSS": 0.15, "XZ": 4.6, "ZD": 5.8}
+ZERO_REPLICA = ("xzr", int(ZERO["xzr"]["params"]["ng"]) // 2)
 ZERO_ROWS = [
     {"kind": "n",
-     "tracks": ["VSS", "TB", "", "XZ"],
+     "tracks": ["VSS", "TB", "", "XZ", "", "ZD"],
      "groups": [("VSS", [
          {"stack": [("dummy", "xzs", 2)] + ZERO_SINKS[:len(ZERO_SINKS) // 2 + 1] + [("dummy", "xzs", 2)],
-          "lines": {"TB": -1.2, "VSS": 0.15, "XZ": 4.6}},
-         {"stack": [("dummy", "xzs", 2)] + ZERO_SINKS[len(ZERO_SINKS) // 2 + 1:] + [("dummy", "xzs", 2)],
-          "lines": {"TB": -1.2, "VSS": 0.15, "XZ": 4.6}}])]},
+          "lines": ZERO_LINES},
+         {"stack": [("dummy", "xzs", 2)] + ZERO_SINKS[len(ZERO_SINKS) // 2 + 1:] + ZERO_DIODE + [("dummy", "xzs", 2)],
+          "lines": ZERO_LINES}])]},
     {"kind": "n",
-     "tracks": ["XZ", "", "VDD", "", "VSS"],
-     "groups": [("VSS", [("dummy", "xzf", 1), ("xzf", int(ZERO["xzf"]["params"]["ng"])), ("dummy", "xzf", 1)])]},
+     "tracks": ["XZ", "", "VDD", "", "ZG", "", "ZD", "", "VSS"],
+     "groups": [("VSS", [("dummy", "xzf", 1), ZERO_REPLICA, ("xzf", int(ZERO["xzf"]["params"]["ng"])),
+                         ZERO_REPLICA, ("dummy", "xzf", 1), ("xzc", int(ZERO["xzc"]["params"]["ng"]))])]},
+    {"kind": "p",
+     "tracks": ["ZG", "", "VBP", "VDD"],
+     "groups": [("VDD", [("xzp", 1)])]},
 ]
-ZERO_TRUNKS = ["XZ", "", "TB", "", "VSS", "VDD"]
-ZERO_PORTS = ["XZ", "TB", "VSS", "VDD"]
+ZERO_TRUNKS = ["XZ", "", "TB", "", "VSS", "VDD", "", "ZD", "", "ZG", "", "VBP"]
+ZERO_PORTS = ["XZ", "TB", "VSS", "VDD", "VBP"]
 
 
 def all_pieces(rows):
@@ -316,7 +325,7 @@ def gate_contact(cell, gate):
 
 def draw_stack(cell, stack, tap_net, x, y, totals):
     # Units 1 um apart. Each finger gets a poly tab with a contact above its
-    # left end, and one M1 stub joins the tabs to the gate's line on the left.
+    # left end, and one M1 stub joins the tabs to the gate's line.
     lines = stack["lines"]
     x = x - min(lines.values()) + 0.4
     spans = {}
@@ -332,7 +341,8 @@ def draw_stack(cell, stack, tap_net, x, y, totals):
             square(cell, "Cont", left + 0.15, gate_y, 0.08)
             box(cell, "Metal1", left + 0.07, gate_y - 0.13, left + 0.23, gate_y + 0.13)
         gate_line = x + lines[gate_net]
-        box(cell, "Metal1", gate_line, gate_y - 0.13, poly[-1][0] + 0.23, gate_y + 0.13)
+        box(cell, "Metal1", min(gate_line, poly[0][0] + 0.07), gate_y - 0.13,
+            max(gate_line, poly[-1][0] + 0.23), gate_y + 0.13)
         via1(cell, gate_line, gate_y)
         spans.setdefault(gate_net, []).append(gate_y)
         for cx, _, net in columns:

@@ -61,7 +61,9 @@ following table gives f90 at code 31.
 | ss_hot | 10.39 MHz |
 
 The drawing of attempt 7 gave 10.04, 6.65, 14.54 and 10.76 MHz in the same
-order.
+order. The slice with its gate on a stack to VSS and 46 units (note "Loop Gain
+at ff with Slow Passives", section 6) gave 9.64, 6.49, 13.65 and 10.40 MHz in
+`signoff run signoff/allpass.toml -j 2`, which passed.
 
 Attempt 4 gave 5.01 MHz at ss_hot, where the schematic section itself gave
 5.66 MHz, because the conveyors left their operating point at 1.08 V and 105 C.

@@ -34,9 +34,13 @@ it.
 | Mirrors | tails (four fingers each), PMOS mirror (two), cascodes (eight), Z mirror as dummy, D, Z, Z, D, dummy | ntap (VDD) |
 | Inputs | each input pair common-centroid (A, B, B, A) in its own well | ntap (S1, S2) |
 
-The zero slice has two rows of its own. Its sink units stand in two columns of
-11 and 10 units with a dummy at each end, and its 42 follower fingers form one
-piece between two dummies on a ptap strip.
+The zero slice has three rows of its own. Its sink units stand in two columns of
+12 and 11 units with a dummy at each end, and the second column also holds the
+two units of the gate stack's diode (xzn), whose gate and drain line runs right
+of the XZ line. Its 46 follower fingers form one piece between the two halves
+of the gate stack's replica (xzr, three fingers each) and two dummies on a
+ptap strip, and the MOS capacitor on ZG (xzc) ends that row. The PMOS feed of
+the stack (xzp) stands alone in an n-well row on top.
 
 Every sink unit is 0.6 um by 3 um with two fingers, so the X and Z lines of a
 sink column run between the drain and the far source of each unit. The units
@@ -49,6 +53,7 @@ pitch on each side.
 The section and the conveyor pass the kit's DRC and LVS in `signoff run
 signoff/allpass.toml`. The project's own check, `make rules`
 (layout/check_rules.py), measures LU.b and the wide-line spacing rules on
-build/gds/allpass.gds. Its run on the drawing with the zero slice gave a
-worst N+ distance to a substrate tie of 7.66 um against 20 um, and no
-wide-line spacing violation. The section measures 350.3 um by 127.4 um.
+build/gds/allpass.gds. Its run on the drawing with the zero slice and its
+gate stack gave a worst N+ distance to a substrate tie of 7.66 um against
+20 um, and no wide-line spacing violation. The section measures 379.9 um by
+127.4 um.
