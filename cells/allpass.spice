@@ -26,7 +26,7 @@ xzs    XZ   TB   VSS  VSS  sg13_lv_nmos w=27.6u   l=3u     ng=46  as=5.424p   ad
 xzp    ZG   VBP  VDD  VDD  sg13_lv_pmos w=1u      l=1u            as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u   $ 0.5 uA, unit of the VBP reference
 xzr    ZG   ZG   ZD   VSS  sg13_lv_nmos w=0.9u    l=0.15u  ng=6   as=0.216p   ad=0.171p   ps=4.08u    pd=3.18u   $ six follower units near the slice's density
 xzn    ZD   ZD   VSS  VSS  sg13_lv_nmos w=1.2u    l=3u     ng=4   as=0.318p   ad=0.228p   ps=3.92u    pd=2.72u   $ two sink units, 90 mV sink margin at ff_wcs_hot
-xzc    VSS  ZG   VSS  VSS  sg13_lv_nmos w=8u      l=8u     ng=2   as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u   $ 0.75 pF at every corner
+xzc    VSS  ZG   VSS  VSS  sg13_lv_nmos w=8u      l=8u     ng=2   as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u   $ about 0.75 pF at every corner
 
 * ---- Output Q = 2 VC - I ------------------------------------------------------
 xddcc1 VC   I    VC   Q    VDD  VBP VBCP VBN VBCN TB T0 T1 T2 T3 T4 CB0 CB1 CB2 CB3 CB4 VDD VSS ddcc

@@ -131,5 +131,5 @@ The section was drawn again (note "All-pass section: floorplan") and extracted w
 | ss_hot, 31 | 8.89 MHz, 125.3 mV, +0.24 %, 0.44 deg | 8.89 MHz, 124.0 mV, +0.25 %, 0.41 deg |
 | ff_wcs_hot, 31 | 8.58 MHz, 113.5 mV, +0.72 %, 0.30 deg | 9.19 MHz, 87.4 mV, +0.52 %, 0.51 deg |
 
-Code 31 at ss_cold keeps 6.10 MHz, and its growth of -0.80 %/cycle is 0.2 % inside loop_growth (at least -1 %/cycle). ff_wcs_hot holds at +0.52 %/cycle. Code 0 at ss_cold runs 8 % lower with a larger amplitude, which tune_low allows, and the cause was not found. The largest harmonic at code 16 is -25.61 dBc at tt (-25.73 with the slice on VDD) and -24.47 dBc at ff_hot (-24.67), so ff_hot still misses the project's harmonics_corners row. The power at tt, code 16 is 242.2 uW. The other codes and the other crossings were not run with this drawing.
+Code 31 at ss_cold keeps 6.10 MHz, and its growth of -0.80 %/cycle is 0.2 % inside loop_growth (at least -1 %/cycle). ff_wcs_hot holds at +0.52 %/cycle. Code 0 at ss_cold runs 8 % lower with a larger amplitude, which tune_low allows. The schematic section shows 2.6 % of it (`signoff sim ... --schematic`, 1.197 MHz and 41.4 mV for the slice on VDD, 1.166 MHz and 46.0 mV now), and the extracted wire capacitances of XZ and VC are within 3 fF of the former drawing apart from XZ to VDD (22.2 against 8.3 fF), so the rest was not explained. The largest harmonic at code 16 (the second in each case) is -25.61 dBc at tt (-25.73 with the slice on VDD), -26.92 dBc at ss_cold (-27.23) and -24.47 dBc at ff_hot (-24.67), so ff_hot still misses the project's harmonics_corners row. The amplitude at ff_hot fell and the harmonic still rose. The slice's sinks now carry 13 % less current in all at ff_hot, which deepens the modulation of the slice by C1's current, but this reason was not checked by a run. The power at tt, code 16 is 242.2 uW. The other crossings of benches/crossings.toml hold as before: tt_1v08_hot, code 31 gave 8.71 MHz, 102.7 mV and +0.58 %/cycle, ss_1v32_cold, code 31 6.85 MHz, 49.0 mV and -0.20 %, ss_bcs_cold, code 31 7.43 MHz, 77.0 mV and +0.18 %, and ff_1v08_hot, code 0 2.46 MHz, 92.8 mV and -0.01 %. The other codes were not run with this drawing.
 
