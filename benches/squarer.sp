@@ -1,153 +1,187 @@
-* squarer bench: delay, hysteresis, offset, duty, current, reference settling
+* squarer bench: duty loop settling and stability, delay, skew, duty, current
 * ----------------------------------------------------------------------------
-* squarer.sp  Squarer transient bench at one corner
+* squarer.sp  Squarer pair transient bench at one corner
 * ----------------------------------------------------------------------------
-
 
 * ---- Stimulus settings --------------------------------------------------------
-* IN swings about the real VREF of iref and tdac at the corner. Run 1 uses
-* these values and the control block changes them for runs 2 and 3.
-.param code    = 16
-.param inamp   = 0.06
-.param fin     = 2.1e6
+* Run 1 drives code 0 at 1.1 MHz, the lowest running frequency, with the
+* amplitude of I at code 0, which follows absolute temperature (41 mV at
+* -40 C). Run 2 changes these for the delays at 7.8 MHz.
+.param full    = 1
+.param code    = 0
+.param ampk    = {0.041/233.15}
+.param fin     = 1.1e6
 .param ton     = 1u
-.param phase   = 0
 .param enstart = 0
+.param tstep   = 8.181818u
+.param hamp    = 0.003
 .csparam vdd    = {vdd}
-.csparam inamp  = {inamp}
+.csparam full   = {full}
+.csparam ampk   = {ampk}
+.csparam ton    = {ton}
+.csparam tstep  = {tstep}
 
 * ---- Supplies and bias ------------------------------------------------------
-* The bias blocks run from their own supply, so the squarer's current is read
+* The bias blocks run from their own supply, so the squarers' current is read
 * alone from vsq.
 .include benches/bias_harness.inc
 vsq     vsq    0     {vdd}
 
 * ---- Input through 10 kOhm, about VREF --------------------------------------
-vsrc    src    vref  sin(0 {inamp} {fin} 0 0 {phase})
+* From tstep a second harmonic in cosine phase lifts IN by hamp at both
+* crossings. It moves the duty as a trip offset would and leaves the mean
+* alone, so it steps the duty loop.
+bsrc    src    vh2   v = {ampk}*(temper + 273.15)*sin(2*pi*{fin}*time)
+bh2     vh2    vref  v = {hamp}*u(time - {tstep})*cos(4*pi*{fin}*(time - {tstep}))
 rsrc    src    in    10k
 
 * ---- Enable through a standard cell -------------------------------------------
 vensq   ensqr  0     pulse({enstart*vdd} {vdd} {ton} 2n 2n 1 2)
 xensq   ensq   ensqr vsq   0     sg13g2_buf_1
 
-* ---- Device and loads -----------------------------------------------------------
-xdut    in     ensq  vbc   out   outb  vsq   0     squarer
-xlo     outn   out   vsq   0     sg13g2_inv_1
-xlob    outbn  outb  vsq   0     sg13g2_inv_1
-xwo     out    0     cparasitic c=20f
-xwob    outb   0     cparasitic c=20f
+* ---- Devices and loads ----------------------------------------------------------
+* Two squarers on one input, so the I-to-Q skew is read under mismatch.
+xsqi    in     vref  ensq  vbc   tb t0 t1 t2 t3 t4 outi outbi vsq 0 squarer
+xsqq    in     vref  ensq  vbc   tb t0 t1 t2 t3 t4 outq outbq vsq 0 squarer
+xloi    outin  outi  vsq   0     sg13g2_inv_1
+xlobi   outbin outbi vsq   0     sg13g2_inv_1
+xloq    outqn  outq  vsq   0     sg13g2_inv_1
+xlobq   outbqn outbq vsq   0     sg13g2_inv_1
+xwoi    outi   0     cparasitic c=20f
+xwobi   outbi  0     cparasitic c=20f
+xwoq    outq   0     cparasitic c=20f
+xwobq   outbq  0     cparasitic c=20f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 let vmid = vdd/2
+let inamp = ampk*($temp + 273.15)
+let tper = 1/1.1e6
+let tstop = tstep + 6*tper
 
-* ---- Run 1: enable at 1 us, 2.1 MHz ---------------------------------------------
-* The comparator sees the buffer output against the reference, so the
-* reference error and its settling are read against the buffer output.
-save v(in) v(vref) v(out) v(outb) v(xdut.ref) v(xdut.buf) i(vsq)
-tran 0.5n 7.5u 0 1n
-let tper = 1/2.1e6
+* ---- Run 1: enable at 1 us, 1.1 MHz, duty step after eight periods -------------
+* The trip error of each period is read from its duty, as the input level at
+* which a sine of amplitude inamp gives that duty. Mismatch samples set full
+* to 0 and run only run 2, whose figures they judge.
+if full > 0.5
+save v(outi) v(outq) v(xsqi.ga) v(xsqi.gb) i(vsq)
+tran 4n $&tstop 0 4n
 let isup = -i(vsq)
-let t0 = 7.5u - 2*tper
-let inmean = mean(v(vref))
-echo "vref_v = $&inmean"
 meas tran ioff avg isup from=0.5u to=1u
-meas tran ion avg isup from=6.5u to=7.5u
-meas tran hi1 avg v(out) from=$&t0 to=7.5u
-meas tran hib1 avg v(outb) from=$&t0 to=7.5u
-let err = v(xdut.ref) - v(xdut.buf)
-let drift = v(xdut.buf) - v(in)
-meas tran referr avg err from=$&t0 to=7.5u
-meas tran bufoff avg drift from=$&t0 to=7.5u
-let duty1 = 100*hi1/vdd
-let dutyb1 = 100*hib1/vdd
-let onua1 = 1e6*ion
+let t0 = tstep - 2*tper
+meas tran ion avg isup from=$&t0 to=$&tstep
 let offna = 1e9*ioff
-let refmv = 1e3*referr
-let bufmv = 1e3*bufoff
-let swmv = 1e3*inamp*sin(pi*(0.5 - hi1/vdd))
+let onua = 1e6*ion
+echo "supply_ua = $&onua"
+echo "off_current_na = $&offna"
 
-* Reference error in one-period windows, stepped by a quarter period
+* Trip error in one-period windows, stepped by a quarter period
 let settle = -1
-let tw = 1u
-while tw < 7.5u - tper
+let tw = ton
+while tw < tstep - tper
   let tw2 = tw + tper
-  meas tran ew avg err from=$&tw to=$&tw2
-  if abs(ew) > 2m
-    let settle = tw2 - 1u
+  meas tran hw avg v(outi) from=$&tw to=$&tw2
+  let tripw = inamp*sin(pi*(hw/vdd - 0.5))
+  if abs(tripw) > 0.9m
+    let settle = tw2 - ton
   end
   let tw = tw + tper/4
 end
 let settleus = 1e6*settle
-echo "duty_pct = $&duty1"
-echo "dutyb_pct = $&dutyb1"
-echo "supply_ua = $&onua1"
-echo "off_current_na = $&offna"
 echo "settle_us = $&settleus"
-echo "ref_error_mv = $&refmv"
-echo "buffer_offset_mv = $&bufmv"
-echo "switch_error_mv = $&swmv"
 
-* ---- Run 2: EN high from the start, 7.8 MHz -------------------------------------
-* The reference starts at the operating point of IN, and its decay towards the
-* ripple's own mean (1 mV at 0.5 us) was read as skew in the second cut. The
-* sine therefore starts 2.3 degrees early, where that start-up error is zero
-* for a 0.5 us low-pass, and the window opens after seven periods.
+* Step response of the trim (ga - gb), averaged over whole periods. Its peak
+* against its final change gives the overshoot, and a second-order loop with
+* that overshoot gives the phase margin. No overshoot is printed as 76 deg.
+let trim = v(xsqi.ga) - v(xsqi.gb)
+meas tran trim0 avg trim from=$&t0 to=$&tstep
+let t3 = tstop - 2*tper
+meas tran trim3 avg trim from=$&t3 to=$&tstop
+let tfinal = trim3 - trim0
+let tpeak = 0
+let tw = tstep
+while tw < tstop - tper
+  let tw2 = tw + tper
+  meas tran trimw avg trim from=$&tw to=$&tw2
+  let rel = (trimw - trim0)/tfinal
+  if rel > tpeak
+    let tpeak = rel
+  end
+  let tw = tw + tper/4
+end
+let overshoot = tpeak - 1
+let pmdeg = 76
+if overshoot > 0.005
+  let lnos = ln(overshoot)
+  let zeta = -lnos/sqrt(pi*pi + lnos*lnos)
+  let pmdeg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta*zeta))
+end
+let ospct = 100*overshoot
+let trimmv = 1e3*tfinal
+echo "trim_step_mv = $&trimmv"
+echo "trim_overshoot_pct = $&ospct"
+echo "trim_phase_margin_deg = $&pmdeg"
+end
+
+* ---- Run 2: EN high from the start, 7.8 MHz, code 31 ----------------------------
+* The operating point leaves the trim at the comparator's own offset, so the
+* loop starts near its final state. Delays, duty, trip error and supply are
+* read over four periods after eight. Each output edge is searched from a quarter period
+* before its input crossing. Both squarers load IN, so the input capacitance
+* is half the lag's.
+alterparam code = 31
 alterparam fin = 7.8e6
+alterparam ampk = 2e-4
 alterparam enstart = 1
-alterparam phase = -2.3
+alterparam tstep = 1
 reset
-save v(src) v(in) v(vref) v(out) v(outb) i(vsq)
-tran 0.05n 1.75u 0 0.1n
+save v(src) v(in) v(vref) v(outi) v(outq) i(vsq)
+tran 0.1n 1.6u 0 0.1n
 let inmean = mean(v(vref))
-rusage everything
 let tper2 = 1/7.8e6
-let isup = -i(vsq)
-let t0 = 7.25*tper2
-let t1 = 13.25*tper2
-meas tran ion2 avg isup from=$&t0 to=$&t1
-meas tran hi2 avg v(out) from=$&t0 to=$&t1
-meas tran hib2 avg v(outb) from=$&t0 to=$&t1
-meas tran tdr trig v(in) val=$&inmean rise=1 td=$&t0 targ v(out) val=$&vmid rise=1 td=$&t0
-meas tran tdf trig v(in) val=$&inmean fall=1 td=$&t0 targ v(out) val=$&vmid fall=1 td=$&t0
-meas tran tlag trig v(src) val=$&inmean rise=1 td=$&t0 targ v(in) val=$&inmean rise=1 td=$&t0
-let duty2 = 100*hi2/vdd
-let dutyb2 = 100*hib2/vdd
+let t0 = 8*tper2
+let t1 = 12*tper2
+let isup2 = -i(vsq)
+meas tran ion2 avg isup2 from=$&t0 to=$&t1
 let onua2 = 1e6*ion2
-let delr = 1e9*tdr
-let delf = 1e9*tdf
-let skew = 1e9*abs(tdr - tdf)
-let cinff = 1e15*tlag/10k
-echo "delay_ns = $&delr"
-echo "delay_ns = $&delf"
-echo "delay_skew_ns = $&skew"
-echo "duty_pct = $&duty2"
-echo "dutyb_pct = $&dutyb2"
-echo "supply_ua = $&onua2"
-echo "in_cap_ff = $&cinff"
+echo "supply_top_ua = $&onua2"
+meas tran hi2 avg v(outi) from=$&t0 to=$&t1
+meas tran hq2 avg v(outq) from=$&t0 to=$&t1
+let dutyi = 100*hi2/vdd
+let dutyq = 100*hq2/vdd
+let derri = dutyi - 50
+let derrq = dutyq - 50
+let inamp2 = 2e-4*($temp + 273.15)
+let tripi = 1e3*inamp2*sin(pi*(hi2/vdd - 0.5))
+let tripq = 1e3*inamp2*sin(pi*(hq2/vdd - 0.5))
+* A mismatch statistic takes one value a sample, so the I squarer's
+* figures carry the row names and the Q squarer's are printed beside them.
+echo "duty_pct = $&dutyi"
+echo "duty_q_pct = $&dutyq"
+echo "duty_error_pct = $&derri"
+echo "duty_error_q_pct = $&derrq"
+echo "trip_offset_mv = $&tripi"
+echo "trip_offset_q_mv = $&tripq"
 
-* ---- Run 3: 150 kHz for hysteresis and comparator offset -------------------------
-* The low-pass follows a slow input, so the comparator input (buffer output
-* against ref) sweeps at about 0.025 mV/ns and the output delay adds little
-* to the trip points. Both trips are taken in the second period. The buffer's
-* own offset reaches buf and ref alike, so the offset read here is the whole
-* offset referred to IN.
-alterparam fin = 1.5e5
-alterparam phase = 0
-reset
-save v(out) v(xdut.buf) v(xdut.ref)
-tran 5n 10.5u 0 10n
-let tper3 = 1/1.5e5
-let ta = tper3/2
-let dif = v(xdut.buf) - v(xdut.ref)
-meas tran trup when v(out)=$&vmid rise=1 td=$&ta
-meas tran dup find dif when v(out)=$&vmid rise=1 td=$&ta
-meas tran ddn find dif when v(out)=$&vmid fall=1 td=$&trup
-let hystmv = 1e3*(dup - ddn)
-let offsetmv = 1e3*(dup + ddn)/2
-echo "hysteresis_mv = $&hystmv"
-echo "trip_offset_mv = $&offsetmv"
+let t2 = 10.25*tper2
+meas tran tinr when v(in)=$&inmean rise=1 td=$&t2
+meas tran tinf when v(in)=$&inmean fall=1 td=$&tinr
+let tear = tinr - tper2/4
+let teaf = tinf - tper2/4
+meas tran tori when v(outi)=$&vmid rise=1 td=$&tear
+meas tran tofi when v(outi)=$&vmid fall=1 td=$&teaf
+meas tran torq when v(outq)=$&vmid rise=1 td=$&tear
+meas tran tofq when v(outq)=$&vmid fall=1 td=$&teaf
+let delayi = 1e9*((tori - tinr) + (tofi - tinf))/2
+let delayq = 1e9*((torq - tinr) + (tofq - tinf))/2
+meas tran tlag trig v(src) val=$&inmean rise=1 td=$&t2 targ v(in) val=$&inmean rise=1 td=$&t2
+let skew = abs(delayi - delayq)
+let cinff = 1e15*tlag/10k/2
+echo "delay_ns = $&delayi"
+echo "delay_ns = $&delayq"
+echo "iq_skew_ns = $&skew"
+echo "in_cap_ff = $&cinff"
 
 .endc
 .end

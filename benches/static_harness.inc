@@ -35,14 +35,9 @@ xw180   ph180  0      cparasitic c=20f
 xw270   ph270  0      cparasitic c=20f
 
 * ---- Operating point ------------------------------------------------------
-* At DC each squarer input equals its own mean, so the squarer's latch has
-* three solutions, and Newton often found none. The latch and output nodes
-* of both squarers are held during the operating point in the state with PH0
-* and PH90 low, and released at the start.
-.ic v(xdut.xsqi.ca)=0.56 v(xdut.xsqi.cb)=0.43 v(xdut.xsqi.od)=0.56 v(xdut.xsqi.on)={vdd}
-+   v(xdut.xsqi.p1)=0 v(xdut.xsqi.p2)={vdd}
-.ic v(xdut.xsqq.ca)=0.56 v(xdut.xsqq.cb)=0.43 v(xdut.xsqq.od)=0.56 v(xdut.xsqq.on)={vdd}
-+   v(xdut.xsqq.p1)=0 v(xdut.xsqq.p2)={vdd}
+* The squarers need no initial state. With no oscillation each duty loop
+* holds its comparator balanced, so the operating point leaves every trim at
+* its own comparator's offset.
 
 * ---- Kick -------------------------------------------------------------------
 * The final amplitude of I scales with kT/q and grows with the code: about

@@ -22,8 +22,8 @@ xc2    IC2  VSS  cap_cmim w=21u   l=21u                   $ 0.66 pF, sets f with
 xrz    I    IC2  VSS rppd w=1u l=6.7u                     $ 1.8 kOhm
 
 * ---- Squarers ---------------------------------------------------------------
-xsqi   I    EN   VBC  PH0  PH180 VDD VSS squarer
-xsqq   Q    EN   VBC  PH90 PH270 VDD VSS squarer
+xsqi   I    VREF EN   VBC  TB T0 T1 T2 T3 T4 PH0  PH180 VDD VSS squarer
+xsqq   Q    VREF EN   VBC  TB T0 T1 T2 T3 T4 PH90 PH270 VDD VSS squarer
 
 * ---- Wire loads -------------------------------------------------------------
 * Estimated from the floorplan: the loop nets cross the all-pass block, the
