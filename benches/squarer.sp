@@ -60,7 +60,7 @@ let inamp = ampk*($temp + 273.15)
 let tper = 1/1.1e6
 let tstop = tstep + 6*tper
 
-* ---- Run 1: enable at 1 us, 1.1 MHz, duty step after eight periods -------------
+* ---- Run 1: enable at 1 us, 1.1 MHz, duty step at nine periods ----------------
 * The trip error of each period is read from its duty, as the input level at
 * which a sine of amplitude inamp gives that duty. Mismatch samples set full
 * to 0 and run only run 2, whose figures they judge.
@@ -126,22 +126,31 @@ end
 
 * ---- Run 2: EN high from the start, 7.8 MHz, code 31 ----------------------------
 * The operating point leaves the trim at the comparator's own offset, so the
-* loop starts near its final state. Delays, duty, trip error and supply are
-* read over four periods after eight. Each output edge is searched from a quarter period
-* before its input crossing. Both squarers load IN, so the input capacitance
-* is half the lag's.
+* loop starts near its final state. Duty, trip error and supply are read over
+* four periods after eight, and the delays in the third of them. Mismatch
+* samples read them after six periods to save time, where tt has settled. Each output
+* edge is searched from a quarter period before its input crossing. Both
+* squarers load IN, so the input capacitance is half the lag's.
 alterparam code = 31
 alterparam fin = 7.8e6
 alterparam ampk = 2e-4
 alterparam enstart = 1
 alterparam tstep = 1
 reset
+let tstop2 = 12.3/7.8e6
+if full < 0.5
+  let tstop2 = 10.3/7.8e6
+end
 save v(src) v(in) v(vref) v(outi) v(outq) i(vsq)
-tran 0.1n 1.6u 0 0.1n
+tran 0.2n $&tstop2 0 0.2n
 let inmean = mean(v(vref))
 let tper2 = 1/7.8e6
-let t0 = 8*tper2
-let t1 = 12*tper2
+let nskip = 8
+if full < 0.5
+  let nskip = 6
+end
+let t0 = nskip*tper2
+let t1 = (nskip + 4)*tper2
 let isup2 = -i(vsq)
 meas tran ion2 avg isup2 from=$&t0 to=$&t1
 let onua2 = 1e6*ion2
@@ -164,7 +173,7 @@ echo "duty_error_q_pct = $&derrq"
 echo "trip_offset_mv = $&tripi"
 echo "trip_offset_q_mv = $&tripq"
 
-let t2 = 10.25*tper2
+let t2 = (nskip + 2.25)*tper2
 meas tran tinr when v(in)=$&inmean rise=1 td=$&t2
 meas tran tinf when v(in)=$&inmean fall=1 td=$&tinr
 let tear = tinr - tper2/4
