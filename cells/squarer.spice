@@ -12,8 +12,8 @@ xmbu    vbl   EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 
 * ---- Preamplifier -----------------------------------------------------------
 * The load's cross-coupled devices cancel 0.75 of the diode conductance, so
-* the stage gains about 7 and never latches. Offsets of the pair and load are
-* removed by the duty loop, so the devices are sized for speed.
+* the stage gains without latching. Offsets of the pair and load are removed
+* by the duty loop, so the devices are sized for speed.
 xmct    cs    vbl   VDD   VDD  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 2 uA
 xmc1    ca    IN    cs    cs   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 fF on IN
 xmc2    cb    REF   cs    cs   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ matches xmc1
@@ -35,8 +35,9 @@ xmo4    on    cb    VSS   VSS  sg13_lv_nmos w=1.5u l=0.25u as=0.51p ad=0.51p ps=
 xmoo    on    enb   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the output low while disabled
 
 * ---- Logic ------------------------------------------------------------------
-* OUT and OUTB both follow p1, so their rising edges stay half a period apart
-* whatever the slope of on. The pump compares them with each other.
+* OUT and OUTB both follow p1, so their edges differ by one inverter delay.
+* Two mirror stages with crossed inputs put them on paths of different speed,
+* and the pump, which compares OUT with OUTB, then held the wrong duty.
 xmi1n   p1    on    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter
 xmi1p   p1    on    VDD   VDD  sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ minimum inverter
 xmi2n   p2    p1    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter
@@ -72,7 +73,7 @@ xmps    ps    prf   VDD   VDD  sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u
 xrpf    pr    prf   VSS   rhigh w=0.5u l=368u b=0                                              $ 1 MOhm
 xcpf    prf   VDD   cap_cmim w=18.3u l=18.3u                                                   $ 0.5 pF, 0.5 us
 xmpa    da    OUTB  ps    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ steered by the rail-to-rail outputs
-xmpb2   db    OUT   ps    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ matches xmpa
+xmpc    db    OUT   ps    VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ matches xmpa
 
 * ---- Duty integrator --------------------------------------------------------
 * Cross-coupled devices at 0.97 of the diode width leave 3 % of its
@@ -82,7 +83,7 @@ xmi3    da    da    VSS   VSS  sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68
 xmi4    db    db    VSS   VSS  sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u       $ matches xmi3
 xmi5    da    db    VSS   VSS  sg13_lv_nmos w=2.91u l=10u as=0.9894p ad=0.9894p ps=6.5u pd=6.5u  $ ratio 0.97
 xmi6    db    da    VSS   VSS  sg13_lv_nmos w=2.91u l=10u as=0.9894p ad=0.9894p ps=6.5u pd=6.5u  $ matches xmi5
-xci     da    db    cap_cmim w=25.8u l=25.8u                                                   $ 1 pF, gain per cycle 0.3 to 0.7
+xci     da    db    cap_cmim w=25.8u l=25.8u                                                   $ 1 pF sets the gain per cycle
 
 * The ripple filter turns the pump's triangle, which would advance both edges
 * by its peak, into a small sine that crosses zero near the edges.

@@ -1,4 +1,4 @@
-# Duty-Locked Squarer, First and Second Cuts
+# Duty-Locked Squarer, First to Third Cuts
 
 ## 1 Design tried
 
@@ -97,3 +97,87 @@ The trim settles within the run only at ss_cold, code 0, where the run is about 
 ### 4.5 Status
 
 The trim removes the duty error where it has time to settle: at ss_cold, code 0, the spacings fell from 82.7 to 94.6 deg to 87.0 to 92.6 deg. The osc runs of the other corners are too short for any loop that keeps 60 deg of margin at 1.1 MHz, and ff_hot at code 31 is worse than main's. The cut is therefore not adopted in its present form. Delay, settling after EN, the supply at ff_hot, the skew and the phase margin at tt also miss their budgets. Under mismatch the trip error sigma is 1.25 mV, twelve times lower than the mean-referenced squarer's, but still above 0.9 mV. No mismatch osc run was made.
+
+## 5 Third Cut
+
+### 5.1 Design
+
+The third cut is the netlist in cells/squarer.spice. It has no latch and no mean network. A PMOS pair (2 um by 0.5 um, 2 uA tail) compares IN with VREF, which is now a port of the squarer, and drives an NMOS diode load with cross-coupled devices at 0.75 of its width. A mirror stage turns the load currents into a rail-to-rail node, and one inverter feeds the OUTB NOR gate while a second feeds the OUT NOR gate, so OUT and OUTB both follow one node. A trim pair (4 um by 1 um, 2 uA tail) sits in parallel with the input pair and moves the threshold.
+
+OUT and OUTB steer a PMOS pump current into a lossy integrator made of NMOS diodes (3 um by 10 um) with cross-coupled devices at 0.97 of their width and 1 pF across. An rhigh and cap_cmim filter (300 kOhm each side, 0.1 pF across) passes the integrator's voltage to the trim pair and turns most of the pump's triangle into a small ripple that crosses zero near the edges. The pump current is (6 + CODE) NMOS units on TB and T0 to T4, so it follows the tuning current, and the charge per cycle, and with it the loop's gain per cycle, changes little with the code. A fixed pump current would change that gain 26 times between ss_cold at code 0 and ff_hot at code 31. The code lines therefore reach the squarer as ports, and the tdac needs no new output.
+
+With no oscillation the duty loop is a DC loop around the comparator, so the operating point finds the trim that balances it, and the comparator needs no initial state. The osc bench then starts with the comparator's offset and the difference between VREF and the mean of its input already trimmed, and the loop only has to remove the duty error of the waveform itself (about 1.5 % for I at tt, code 16).
+
+### 5.2 Attempts
+
+Each attempt below was simulated at tt, code 16. The osc figures of attempts 1 and 7 come from `signoff sim signoff/gauq.toml osc --corner tt --samples 0 --at code=16 -j 1`. Those of attempts 2 to 6 come from the same deck with the trim nodes saved, run outside signoff and kept outside the project.
+
+| Attempt | Change | spacing_deg | duty_pct (I, Q) |
+|---|---|---|---|
+| 1 | Loads 1 um by 0.5 um, one mirror stage, trim pair at 1 uA, integrator ratio 0.95 with 0.5 pF, ripple filter 0.2 pF | 91.5, 85.7, 95.5, 87.2 | 49.1, 50.2 |
+| 2 | Loads 0.5 um by 0.25 um, two mirror stages with crossed inputs for OUT and OUTB | 91.9, 85.3, 95.6, 87.3 | 50.3, 51.3 |
+| 3 | Trim pair at 2 uA, integrator ratio 0.97 with 1 pF | 92.6, 85.0, 94.8, 87.7 | 50.4, 51.0 |
+| 4 | One mirror stage again | 92.6, 85.5, 94.5, 87.4 | 49.3, 49.8 |
+| 5 | Integrator ratio 0.99 | 93.2, 85.1, 94.4, 87.3 | 49.4, 49.8 |
+| 6 | RC filter on the pump mirror | 93.4, 87.0, 93.8, 85.8 | 50.0, 50.1 |
+| 7 | Mirror stage at 1.5 times the current, ratio 0.97, pump units 8 um long, ripple filter 0.1 pF | 92.8, 87.1, 94.1, 86.0 | 49.8, 50.2 |
+
+In attempt 1 the bench showed 9.2 ns of delay, and the pump's triangle reached 48 mV peak to peak on the trim gates at code 0 and 1.1 MHz. In attempt 2 the two mirror stages put OUT and OUTB on paths of different speed. The pump balanced the crossing of OUT and OUTB, while the output duty was 0.9 % away from it. Attempts 3 to 5 left I at 49.3 to 50.4 % and Q at 49.8 to 51.0 %, and a higher integrator ratio changed nothing, so the integrator's loss was not the cause. The cause was ripple on TB (2.7 mV peak to peak at tt, code 16) and on the pump mirror (5.3 mV), which the conveyors' sinks put on the code lines. A pump current that follows OUT shifts the balance. A 1 MOhm rhigh with 0.5 pF to VDD on the mirror's gate (attempt 6) brought both duties to 50.0 to 50.1 %. At ss_cold, code 31, attempt 6 with the stronger mirror stage rang (I at 40.7, 45.0, 50.3, 52.7, 52.1 and 50.7 % in its first cycles), because the loop's gain per cycle was near 1 at the small amplitude and the ripple filter's pole lay close to its crossover. Attempt 7 lowers the pump current by a quarter and raises the filter pole to about 2.6 MHz.
+
+### 5.3 Squarer Bench
+
+benches/squarer.sp holds two squarers on one input, with VREF as their reference and the code lines of the bias harness. Run 1 uses code 0 and a 1.1 MHz sine whose amplitude follows absolute temperature (41 mV at -40 C), enables the squarers at 1 us and steps a 3 mV second harmonic in after nine periods, as in the second cut. Run 2 uses code 31 and 7.8 MHz from the operating point, and reads duty, trip error, supply and the delays from the eighth period on. Mismatch rows set full = 0, which runs only run 2 and reads it from the sixth period on. The figures of attempt 7 are given in the table below (`signoff sim signoff/gauq.toml squarer --corner C --samples 0 -j 1`).
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| supply_ua, both squarers, code 0 | 22.4 | 14.3 | 38.6 | |
+| supply_top_ua, both squarers, code 31 | 28.1 | 20.0 | 43.1 | |
+| off_current_na | 1.7 | 0.0 | 199 | |
+| settle_us (0.9 mV) | 3.41 | 2.95 | 6.59 | squarer_settling, max 5 |
+| trim_overshoot_pct | 1.8 | 0.9 | 5.1 | |
+| trim_phase_margin_deg | 69.4 | 71.2 | 64.5 | squarer_stability, min 60 |
+| duty_error_pct | -0.06 | -0.15 | -0.09 | squarer_duty, +/-0.3 |
+| trip_offset_mv | -0.12 | -0.22 | -0.23 | |
+| delay_ns | 5.98 | 8.17 | 4.53 | squarer_delay, max 5 |
+| in_cap_ff | 5.2 | 4.9 | 5.5 | |
+
+At ff_hot the bench still drives code 0 at 1.1 MHz, where the macro runs at 2.8 MHz, so its settling figure is for a frequency that ff_hot never runs at that code. The supply at ff_hot was not broken down by branch. A mismatch sample costs about 50 s with run 2 alone (three samples at tt, `signoff sim signoff/gauq.toml squarer --corner tt --samples 3 --at full=0 -j 1`, while other simulations shared the machine), against 134 s for the mean-referenced squarer's bench. These three samples gave a trip error sigma of 1.29 mV (rows squarer_offset, max 0.9) and I-to-Q skews of 0.68, 0.72 and 0.07 ns (squarer_skew, max 0.2).
+
+### 5.4 Whole Macro
+
+The osc bench was run once at each of five points on attempt 7 (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N -j 1`, one or two runs at a time on a machine shared with other work). Main's figures are those of the CI run of commit c4baac2 and were not rerun. Their run times come from that run, in which eight benches ran at once. The table below gives both. The spacings are PH0 to PH90, PH90 to PH180, PH180 to PH270 and PH270 to PH0.
+
+| Point | Design | spacing_deg | duty_pct | valid_cycles | env_growth_pct | freq_mhz | Run time |
+|---|---|---|---|---|---|---|---|
+| tt, code 16 | third cut | 92.8, 87.1, 94.1, 86.0 | 49.8, 50.2 | 9 | 0.05 | 5.40 | 78 s |
+| tt, code 16 | main | 86.6, 88.4, 100.2, 84.8 | 48.5, 52.2 | 0 | 0.08 | 5.45 | 84 s |
+| ss_cold, code 0 | third cut | 92.0, 89.0, 92.2, 86.8 | 50.2, 50.3 | 10 | -0.40 | 1.12 | 138 s |
+| ss_cold, code 0 | main | 89.4, 91.8, 95.6, 83.2 | 50.3, 52.0 | 0 | -0.51 | 1.14 | 124 s |
+| ss_cold, code 31 | third cut | 93.2, 88.8, 92.4, 85.7 | 50.3, 50.1 | 7 | -0.73 | 6.12 | 70 s |
+| ss_cold, code 31 | main | 89.5, 90.1, 96.1, 84.3 | 49.7, 51.5 | 0 | -0.67 | 6.18 | 81 s |
+| ff_hot, code 31 | third cut | 90.8, 87.5, 94.8, 87.0 | 49.4, 50.3 | 0 | 2.88 | 12.50 | 54 s |
+| ff_hot, code 31 | main | 86.5, 86.6, 99.0, 87.9 | 48.0, 51.4 | 0 | 3.01 | 12.63 | 55 s |
+| ss_hot, code 16 | third cut | 94.0, 86.6, 94.2, 85.2 | 50.0, 50.1 | 1 | 0.01 | 5.94 | 78 s |
+| ss_hot, code 16 | main | 89.4, 89.0, 97.8, 83.8 | 49.4, 51.7 | 0 | 0.02 | 6.02 | 87 s |
+
+Every mean spacing of the five runs lies within 85 to 95 degrees, and no run reported "timestep too small". At ss_cold, code 0, and ff_hot, code 31, the single-cycle spacings are steady from the fourth cycle after the kick. What remains is a lag of Q's edges against I's of 3.5 to 4.2 degrees, which moves the first and third spacings up and the other two down. Of this, 2.9 degrees at tt and 3.2 degrees at ss_hot are in the analog waveforms themselves: the centre of Q's half-cycle above its mean lags that of I by 92.9 and 93.2 degrees, while the fundamental's quadrature error is 0.2 and 0.3 degrees (odd harmonics of Q, design review finding R17). The rest is the squarer's longer delay on Q's smaller amplitude (0.4 ns at ss_hot, about 0.9 degrees). At ss_hot, code 16, single cycles then reach 84.6 degrees, so only one valid cycle is counted, and at ff_hot, code 31, the third spacing reaches 95.2 degrees in single cycles, because I's duty rests at 49.4 %. The cause of that residue at ff_hot was not examined.
+
+### 5.5 Mismatch
+
+Three fixed-seed samples of osc at tt, code 16 (`signoff sim signoff/gauq.toml osc --corner tt --samples 3 --at code=16 -j 1`) gave the spacings below. Main gave 12.0 to 165.6 degrees over 30 samples in CI.
+
+| Sample | spacing_deg | duty_pct (I, Q) | valid_cycles |
+|---|---|---|---|
+| 1 | 91.4, 89.1, 94.7, 84.8 | 50.0, 50.9 | 1 |
+| 2 | 85.3, 98.0, 80.3, 96.3 | 50.8, 49.4 | 0 |
+| 3 | 90.7, 92.4, 91.9, 84.9 | 50.7, 51.1 | 1 |
+
+The trim removes the offsets, but not the change of delay that mismatch brings. In sample 2 the I squarer's mean delay is 11.1 ns (9.4 ns rise, 12.9 ns fall) against 6.2 ns for Q, about 10 degrees at 5.4 MHz, while the analog waveforms are as in the nominal run (Q's centre 92.5 degrees behind I's). The squarer bench's skews under mismatch (section 5.3) show the same. The duties of 50.7 to 51.1 % also show that the loop leaves up to 1 % under mismatch. The delay depends on the currents of the mirror stage at the moment the preamplifier output crosses, and those devices are small (1.5 um by 0.25 um) for speed. Larger mirror and load devices, or a delay that no longer depends on slewing, are the next step.
+
+### 5.6 Start-Up
+
+One startup run at tt, code 0 (`signoff sim signoff/gauq.toml startup --corner tt --samples 0 --at code=0 -j 1`, 255 s) gave valid phases 4.64 us after EN. Main gave no run of valid cycles at that point. No other corner was run.
+
+### 5.7 Status
+
+The third cut brings every mean spacing of the five osc runs inside 85 to 95 degrees, with the duties within 49.4 to 50.3 %, where main spans 83.2 to 100.2 degrees. The operating point converges with no initial state, and no run stopped with "timestep too small". It is proposed in place of the mean-referenced squarer. Open are the delay at tt and ss_cold (5.98 and 8.17 ns against 5), the settling at ff_hot in the bench (6.59 us against 5), the trip error and skew under mismatch, which leave the spacing of one sample in three at 80.3 to 98.0 degrees, and single cycles at ss_hot, code 16, that fall to 84.6 degrees, so that only one valid cycle is counted there.
