@@ -12,15 +12,15 @@ xmbu    vbl   EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 
 * ---- Preamplifier -----------------------------------------------------------
 * The load's cross-coupled devices cancel 0.75 of the diode conductance, so
-* the stage gains without latching. Offsets of the pair and load are removed
-* by the duty loop, so the devices are sized for speed.
+* the stage gains without latching. The duty loop removes the offsets of the
+* pair and load, but their mismatch still changes the delay.
 xmct    cs    vbl   VDD   VDD  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 2 uA
 xmc1    ca    IN    cs    cs   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 fF on IN
 xmc2    cb    REF   cs    cs   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ matches xmc1
-xmc3    ca    ca    VSS   VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ diode load, short for a light node
-xmc4    cb    cb    VSS   VSS  sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ matches xmc3
-xmc5    ca    cb    VSS   VSS  sg13_lv_nmos w=0.375u l=0.25u as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ ratio 0.75
-xmc6    cb    ca    VSS   VSS  sg13_lv_nmos w=0.375u l=0.25u as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ matches xmc5
+xmc3    ca    ca    VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 0.5 um2, smaller ones slowed one edge under mismatch
+xmc4    cb    cb    VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ matches xmc3
+xmc5    ca    cb    VSS   VSS  sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ ratio 0.75
+xmc6    cb    ca    VSS   VSS  sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matches xmc5
 
 * Trim pair in parallel with the input pair, driven by the duty integrator
 xmtt    ts    vbl   VDD   VDD  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 2 uA, trim range near +/-50 mV
@@ -28,10 +28,10 @@ xmt1    cb    ga    ts    ts   sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u
 xmt2    ca    gb    ts    ts   sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ matches xmt1
 
 * ---- Gain stage -----------------------------------------------------------
-xmo1    od    ca    VSS   VSS  sg13_lv_nmos w=1.5u l=0.25u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ three times the diode current
-xmo2    od    od    VDD   VDD  sg13_lv_pmos w=1.5u l=0.25u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ mirror
-xmo3    on    od    VDD   VDD  sg13_lv_pmos w=1.5u l=0.25u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ matches xmo2
-xmo4    on    cb    VSS   VSS  sg13_lv_nmos w=1.5u l=0.25u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ matches xmo1
+xmo1    od    ca    VSS   VSS  sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ three times the diode current
+xmo2    od    od    VDD   VDD  sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ mirror
+xmo3    on    od    VDD   VDD  sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ matches xmo2
+xmo4    on    cb    VSS   VSS  sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ matches xmo1
 xmoo    on    enb   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the output low while disabled
 
 * ---- Logic ------------------------------------------------------------------

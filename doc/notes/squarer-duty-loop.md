@@ -102,7 +102,7 @@ The trim removes the duty error where it has time to settle: at ss_cold, code 0,
 
 ### 5.1 Design
 
-The third cut is the netlist in cells/squarer.spice. It has no latch and no mean network. A PMOS pair (2 um by 0.5 um, 2 uA tail) compares IN with VREF, which is now a port of the squarer, and drives an NMOS diode load with cross-coupled devices at 0.75 of its width. A mirror stage turns the load currents into a rail-to-rail node, and one inverter feeds the OUTB NOR gate while a second feeds the OUT NOR gate, so OUT and OUTB both follow one node. A trim pair (4 um by 1 um, 2 uA tail) sits in parallel with the input pair and moves the threshold.
+The third cut is the netlist in cells/squarer.spice. It has no latch and no mean network. A PMOS pair (2 um by 0.5 um, 2 uA tail) compares IN with VREF, which is now a port of the squarer, and drives an NMOS diode load (1 um by 0.5 um) with cross-coupled devices at 0.75 of its width. A mirror stage (3 um by 0.5 um) turns the load currents into a rail-to-rail node, and one inverter feeds the OUTB NOR gate while a second feeds the OUT NOR gate, so OUT and OUTB both follow one node. A trim pair (4 um by 1 um, 2 uA tail) sits in parallel with the input pair and moves the threshold.
 
 OUT and OUTB steer a PMOS pump current into a lossy integrator made of NMOS diodes (3 um by 10 um) with cross-coupled devices at 0.97 of their width and 1 pF across. An rhigh and cap_cmim filter (300 kOhm each side, 0.1 pF across) passes the integrator's voltage to the trim pair and turns most of the pump's triangle into a small ripple that crosses zero near the edges. The pump current is (6 + CODE) NMOS units on TB and T0 to T4, so it follows the tuning current, and the charge per cycle, and with it the loop's gain per cycle, changes little with the code. A fixed pump current would change that gain 26 times between ss_cold at code 0 and ff_hot at code 31. The code lines therefore reach the squarer as ports, and the tdac needs no new output.
 
@@ -110,7 +110,7 @@ With no oscillation the duty loop is a DC loop around the comparator, so the ope
 
 ### 5.2 Attempts
 
-Each attempt below was simulated at tt, code 16. The osc figures of attempts 1 and 7 come from `signoff sim signoff/gauq.toml osc --corner tt --samples 0 --at code=16 -j 1`. Those of attempts 2 to 6 come from the same deck with the trim nodes saved, run outside signoff and kept outside the project.
+Each attempt below was simulated at tt, code 16. The osc figures of attempts 1, 7 and 8 come from `signoff sim signoff/gauq.toml osc --corner tt --samples 0 --at code=16 -j 1`. Those of attempts 2 to 6 come from the same deck with the trim nodes saved, run outside signoff and kept outside the project.
 
 | Attempt | Change | spacing_deg | duty_pct (I, Q) |
 |---|---|---|---|
@@ -121,8 +121,9 @@ Each attempt below was simulated at tt, code 16. The osc figures of attempts 1 a
 | 5 | Integrator ratio 0.99 | 93.2, 85.1, 94.4, 87.3 | 49.4, 49.8 |
 | 6 | RC filter on the pump mirror | 93.4, 87.0, 93.8, 85.8 | 50.0, 50.1 |
 | 7 | Mirror stage at 1.5 times the current, ratio 0.97, pump units 8 um long, ripple filter 0.1 pF | 92.8, 87.1, 94.1, 86.0 | 49.8, 50.2 |
+| 8 | Preamplifier loads 1 um by 0.5 um and mirror stage 3 um by 0.5 um, for matching | 93.0, 86.9, 94.2, 85.9 | 49.9, 50.1 |
 
-In attempt 1 the bench showed 9.2 ns of delay, and the pump's triangle reached 48 mV peak to peak on the trim gates at code 0 and 1.1 MHz. In attempt 2 the two mirror stages put OUT and OUTB on paths of different speed. The pump balanced the crossing of OUT and OUTB, while the output duty was 0.9 % away from it. Attempts 3 to 5 left I at 49.3 to 50.4 % and Q at 49.8 to 51.0 %, and a higher integrator ratio changed nothing, so the integrator's loss was not the cause. The cause was ripple on TB (2.7 mV peak to peak at tt, code 16) and on the pump mirror (5.3 mV), which the conveyors' sinks put on the code lines. A pump current that follows OUT shifts the balance. A 1 MOhm rhigh with 0.5 pF to VDD on the mirror's gate (attempt 6) brought both duties to 50.0 to 50.1 %. At ss_cold, code 31, attempt 6 with the stronger mirror stage rang (I at 40.7, 45.0, 50.3, 52.7, 52.1 and 50.7 % in its first cycles), because the loop's gain per cycle was near 1 at the small amplitude and the ripple filter's pole lay close to its crossover. Attempt 7 lowers the pump current by a quarter and raises the filter pole to about 2.6 MHz.
+In attempt 1 the bench showed 9.2 ns of delay, and the pump's triangle reached 48 mV peak to peak on the trim gates at code 0 and 1.1 MHz. In attempt 2 the two mirror stages put OUT and OUTB on paths of different speed. The pump balanced the crossing of OUT and OUTB, while the output duty was 0.9 % away from it. Attempts 3 to 5 left I at 49.3 to 50.4 % and Q at 49.8 to 51.0 %, and a higher integrator ratio changed nothing, so the integrator's loss was not the cause. The cause was ripple on TB (2.7 mV peak to peak at tt, code 16) and on the pump mirror (5.3 mV), which the conveyors' sinks put on the code lines. A pump current that follows OUT shifts the balance. A 1 MOhm rhigh with 0.5 pF to VDD on the mirror's gate (attempt 6) brought both duties to 50.0 to 50.1 %. At ss_cold, code 31, attempt 6 with the stronger mirror stage rang (I at 40.7, 45.0, 50.3, 52.7, 52.1 and 50.7 % in its first cycles), because the loop's gain per cycle was near 1 at the small amplitude and the ripple filter's pole lay close to its crossover. Attempt 7 lowers the pump current by a quarter and raises the filter pole to about 2.6 MHz. Attempt 8 enlarges the preamplifier load and the mirror stage after the mismatch runs of attempt 7 (section 5.5), and is the netlist in cells/squarer.spice.
 
 ### 5.3 Squarer Bench
 
@@ -145,38 +146,43 @@ At ff_hot the bench still drives code 0 at 1.1 MHz, where the macro runs at 2.8 
 
 ### 5.4 Whole Macro
 
-The osc bench was run once at each of five points on attempt 7 (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N -j 1`, one or two runs at a time on a machine shared with other work). Main's figures are those of the CI run of commit c4baac2 and were not rerun. Their run times come from that run, in which eight benches ran at once. The table below gives both. The spacings are PH0 to PH90, PH90 to PH180, PH180 to PH270 and PH270 to PH0.
+The osc bench was run once at each of five points on attempt 8 (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N -j 1`, the tt figure from the nominal run of `--samples 3`, one or two runs at a time on a machine shared with other work). Main's figures are those of the CI run of commit c4baac2 and were not rerun. Their run times come from that run, in which eight benches ran at once. The table below gives both. The spacings are PH0 to PH90, PH90 to PH180, PH180 to PH270 and PH270 to PH0.
 
 | Point | Design | spacing_deg | duty_pct | valid_cycles | env_growth_pct | freq_mhz | Run time |
 |---|---|---|---|---|---|---|---|
-| tt, code 16 | third cut | 92.8, 87.1, 94.1, 86.0 | 49.8, 50.2 | 9 | 0.05 | 5.40 | 78 s |
+| tt, code 16 | third cut | 93.0, 86.9, 94.2, 85.9 | 49.9, 50.1 | 9 | 0.05 | 5.40 | 67 s |
 | tt, code 16 | main | 86.6, 88.4, 100.2, 84.8 | 48.5, 52.2 | 0 | 0.08 | 5.45 | 84 s |
-| ss_cold, code 0 | third cut | 92.0, 89.0, 92.2, 86.8 | 50.2, 50.3 | 10 | -0.40 | 1.12 | 138 s |
+| ss_cold, code 0 | third cut | 92.1, 88.8, 92.2, 86.9 | 50.2, 50.2 | 10 | -0.41 | 1.12 | 131 s |
 | ss_cold, code 0 | main | 89.4, 91.8, 95.6, 83.2 | 50.3, 52.0 | 0 | -0.51 | 1.14 | 124 s |
-| ss_cold, code 31 | third cut | 93.2, 88.8, 92.4, 85.7 | 50.3, 50.1 | 7 | -0.73 | 6.12 | 70 s |
+| ss_cold, code 31 | third cut | 92.9, 89.0, 92.0, 86.0 | 50.3, 50.1 | 7 | -0.82 | 6.14 | 64 s |
 | ss_cold, code 31 | main | 89.5, 90.1, 96.1, 84.3 | 49.7, 51.5 | 0 | -0.67 | 6.18 | 81 s |
-| ff_hot, code 31 | third cut | 90.8, 87.5, 94.8, 87.0 | 49.4, 50.3 | 0 | 2.88 | 12.50 | 54 s |
+| ff_hot, code 31 | third cut | 90.6, 88.1, 94.5, 86.8 | 49.5, 50.4 | 5 | 2.96 | 12.53 | 48 s |
 | ff_hot, code 31 | main | 86.5, 86.6, 99.0, 87.9 | 48.0, 51.4 | 0 | 3.01 | 12.63 | 55 s |
-| ss_hot, code 16 | third cut | 94.0, 86.6, 94.2, 85.2 | 50.0, 50.1 | 1 | 0.01 | 5.94 | 78 s |
+| ss_hot, code 16 | third cut | 93.6, 86.8, 94.1, 85.5 | 49.9, 50.0 | 9 | 0.01 | 5.95 | 58 s |
 | ss_hot, code 16 | main | 89.4, 89.0, 97.8, 83.8 | 49.4, 51.7 | 0 | 0.02 | 6.02 | 87 s |
 
-Every mean spacing of the five runs lies within 85 to 95 degrees, and no run reported "timestep too small". At ss_cold, code 0, and ff_hot, code 31, the single-cycle spacings are steady from the fourth cycle after the kick. What remains is a lag of Q's edges against I's of 3.5 to 4.2 degrees, which moves the first and third spacings up and the other two down. Of this, 2.9 degrees at tt and 3.2 degrees at ss_hot are in the analog waveforms themselves: the centre of Q's half-cycle above its mean lags that of I by 92.9 and 93.2 degrees, while the fundamental's quadrature error is 0.2 and 0.3 degrees (odd harmonics of Q, design review finding R17). The rest is the squarer's longer delay on Q's smaller amplitude (0.4 ns at ss_hot, about 0.9 degrees). At ss_hot, code 16, single cycles then reach 84.6 degrees, so only one valid cycle is counted, and at ff_hot, code 31, the third spacing reaches 95.2 degrees in single cycles, because I's duty rests at 49.4 %. The cause of that residue at ff_hot was not examined.
+Every mean spacing of the five runs lies within 85 to 95 degrees, and no run reported "timestep too small". Attempt 7 gave mean spacings within 0.8 degrees of these at the same five points, but one valid cycle at ss_hot, code 16, and none at ff_hot, code 31. The power at tt, code 16, is 249.5 uW against 235.8 uW for main. At ss_cold, code 0, and ff_hot, code 31, the single-cycle spacings of attempt 7 were steady from the fourth cycle after the kick.
+
+What remains is a lag of Q's edges against I's of 3.5 to 4.2 degrees, which moves the first and third spacings up and the other two down. Of this, 2.9 degrees at tt and 3.2 degrees at ss_hot are in the analog waveforms themselves (attempt 7): the centre of Q's half-cycle above its mean lags that of I by 92.9 and 93.2 degrees, while the fundamental's quadrature error is 0.2 and 0.3 degrees (odd harmonics of Q, design review finding R17). The rest is the squarer's longer delay on Q's smaller amplitude (0.4 ns at ss_hot, about 0.9 degrees). At ff_hot, code 31, the third spacing is close to 95 degrees because I's duty rests at 49.5 %. The cause of that residue was not examined.
 
 ### 5.5 Mismatch
 
-Three fixed-seed samples of osc at tt, code 16 (`signoff sim signoff/gauq.toml osc --corner tt --samples 3 --at code=16 -j 1`) gave the spacings below. Main gave 12.0 to 165.6 degrees over 30 samples in CI.
+Three fixed-seed samples of osc at tt, code 16 (`signoff sim signoff/gauq.toml osc --corner tt --samples 3 --at code=16 -j 1`, and `-j 2` for attempt 8) gave the spacings below. Main gave 12.0 to 165.6 degrees over 30 samples in CI.
 
-| Sample | spacing_deg | duty_pct (I, Q) | valid_cycles |
-|---|---|---|---|
-| 1 | 91.4, 89.1, 94.7, 84.8 | 50.0, 50.9 | 1 |
-| 2 | 85.3, 98.0, 80.3, 96.3 | 50.8, 49.4 | 0 |
-| 3 | 90.7, 92.4, 91.9, 84.9 | 50.7, 51.1 | 1 |
+| Sample | Attempt | spacing_deg | duty_pct (I, Q) | valid_cycles |
+|---|---|---|---|---|
+| 1 | 7 | 91.4, 89.1, 94.7, 84.8 | 50.0, 50.9 | 1 |
+| 2 | 7 | 85.3, 98.0, 80.3, 96.3 | 50.8, 49.4 | 0 |
+| 3 | 7 | 90.7, 92.4, 91.9, 84.9 | 50.7, 51.1 | 1 |
+| 1 | 8 | 91.9, 89.6, 94.3, 84.2 | 50.3, 50.9 | 0 |
+| 2 | 8 | 89.4, 92.9, 86.2, 91.6 | 50.5, 49.6 | 10 |
+| 3 | 8 | 90.7, 92.9, 91.5, 84.9 | 50.8, 51.1 | 0 |
 
-The trim removes the offsets, but not the change of delay that mismatch brings. In sample 2 the I squarer's mean delay is 11.1 ns (9.4 ns rise, 12.9 ns fall) against 6.2 ns for Q, about 10 degrees at 5.4 MHz, while the analog waveforms are as in the nominal run (Q's centre 92.5 degrees behind I's). The squarer bench's skews under mismatch (section 5.3) show the same. The duties of 50.7 to 51.1 % also show that the loop leaves up to 1 % under mismatch. The delay depends on the currents of the mirror stage at the moment the preamplifier output crosses, and those devices are small (1.5 um by 0.25 um) for speed. Larger mirror and load devices, or a delay that no longer depends on slewing, are the next step.
+The trim removes the offsets, but not the change of delay that mismatch brings. In sample 2 of attempt 7 the I squarer's mean delay was 11.1 ns (9.4 ns rise, 12.9 ns fall) against 6.2 ns for Q, about 10 degrees at 5.4 MHz, while the analog waveforms were as in the nominal run (Q's centre 92.5 degrees behind I's). The preamplifier loads of 0.5 um by 0.25 um have about 11 mV of threshold sigma each. A likely cause is that the trim pair then feeds the two load nodes with unequal currents, which slows one edge of the mirror stage. This was not checked beyond the result of attempt 8, whose larger devices bring that sample inside 85 to 95 degrees. Samples 1 and 3 still fall to 84.2 and 84.9 degrees, because Q's duty rests at 50.9 to 51.1 %, so the loop leaves up to 1 % under mismatch. Its source was not found.
 
 ### 5.6 Start-Up
 
-One startup run at tt, code 0 (`signoff sim signoff/gauq.toml startup --corner tt --samples 0 --at code=0 -j 1`, 255 s) gave valid phases 4.64 us after EN. Main gave no run of valid cycles at that point. No other corner was run.
+One startup run at tt, code 0, on attempt 7 (`signoff sim signoff/gauq.toml startup --corner tt --samples 0 --at code=0 -j 1`, 255 s) gave valid phases 4.64 us after EN. Main gave no run of valid cycles at that point. No other corner was run.
 
 ### 5.7 Status
 
