@@ -76,8 +76,9 @@ let onua = 1e6*ion
 echo "supply_ua = $&onua"
 echo "off_current_na = $&offna"
 
-* Trip error in one-period windows, stepped by a quarter period
-let settle = -1
+* Trip error in one-period windows, stepped by a quarter period. A loop
+* already within 0.9 mV in the first window is given one period.
+let settle = tper
 let tw = ton
 while tw < tstep - tper
   let tw2 = tw + tper
@@ -128,9 +129,9 @@ end
 * The operating point leaves the trim at the comparator's own offset, so the
 * loop starts near its final state. Duty, trip error and supply are read over
 * four periods after eight, and the delays in the third of them. Mismatch
-* samples read them after six periods to save time, where tt has settled. Each output
-* edge is searched from a quarter period before its input crossing. Both
-* squarers load IN, so the input capacitance is half the lag's.
+* samples read them after six periods to save time, where tt has settled.
+* Each output edge is searched from a quarter period before its input
+* crossing. Both squarers load IN, so the input capacitance is half the lag's.
 alterparam code = 31
 alterparam fin = 7.8e6
 alterparam ampk = 2e-4
