@@ -1,4 +1,4 @@
-# Duty-Locked Squarer, First and Second Cuts
+# Duty-Locked Squarer, First to Third Cuts
 
 ## 1 Design tried
 
@@ -52,48 +52,63 @@ Each attempt below was simulated with `signoff sim` on one bench, one corner and
 
 The branch's benches/squarer.sp holds two squarers on one input, fed from the real VREF through 10 kOhm. Run 1 enables them at 1 us with a 60 mV sine at 1.05 MHz, reads the trip error of each period from its duty, and after eleven periods adds a 5 mV second harmonic in cosine phase. That harmonic moves the duty as a trip offset would and leaves the mean alone, so the overshoot of the trim (refc - ref) gives the loop's phase margin through the second-order relation. Run 2 reads the delays at 7.8 MHz from the operating point. The figures of attempt 5 are given in the table below (`signoff sim signoff/gauq.toml squarer --corner C --samples 0 -j 1`).
 
-| Figure | tt | ss_cold | ff_hot | Row |
-|---|---|---|---|---|
-| supply_ua, both squarers | 16.4 | 9.8 | 26.3 | |
-| off_current_na | 0.83 | -0.02 | 88.8 | |
-| settle_us (0.9 mV) | 8.8 | not settled at 9.3 | not settled at 9.3 | squarer_settling, max 5 |
-| duty_error_pct after 10.5 us | -0.61 | -4.10 | 1.42 | squarer_duty, +/-0.3 |
-| trip_offset_mv after 10.5 us | -1.15 | -7.71 | 2.68 | |
-| trim_overshoot_pct | 15.8 | 0.8 | 1.2 | |
-| trim_phase_margin_deg | 52.3 | 71.4 | 70.4 | squarer_stability, min 60 |
-| delay_ns | 13.0 (13.1 with the present edge search) | 18.5 | 10.1 | squarer_delay, max 5 |
-| in_cap_ff | 3.0 | | 3.3 | |
+| Figure | tt | ss_cold | ff_hot | ss_hot | Row |
+|---|---|---|---|---|---|
+| supply_ua, both squarers, code 0 | 23.5 | 15.0 | 38.7 | 31.1 | |
+| supply_top_ua, both squarers, code 31 | 29.7 | 21.0 | 45.6 | 37.0 | |
+| off_current_na | 4.6 | 0.0 | 432 | 26.5 | |
+| settle_us (0.9 mV) | 3.41 | 0.91 | 6.59 | 2.50 | squarer_settling, max 5 |
+| trim_overshoot_pct | 0.9 | 0.7 | 5.6 | 2.6 | |
+| trim_phase_margin_deg | 71.0 | 71.7 | 63.9 | 68.0 | squarer_stability, min 60 |
+| duty_error_pct | -0.08 | -0.17 | -0.07 | -0.05 | squarer_duty, +/-0.3 |
+| trip_offset_mv | -0.15 | -0.24 | -0.16 | -0.13 | |
+| delay_ns | 9.04 | 11.61 | 7.36 | 7.87 | squarer_delay, max 5 |
+| in_cap_ff | 5.1 | 4.9 | 5.4 | 5.1 | |
 
-Thirty fixed-seed mismatch samples at tt (`signoff sim signoff/gauq.toml squarer --corner tt --samples 30 -j 2`, 62 minutes on a shared machine) gave the figures below, pooled over both squarers of each sample (60 values). They were read after 10.5 us, before the loop had settled in most samples, so they include the nominal -0.6 % of unsettled duty.
+At ss_cold the trip error was within 0.9 mV in every window. The first run printed -1e6 for it, and the bench now gives one period (0.91 us) in that case, from a second run with the same other figures. At ff_hot the bench still drives code 0 at 1.1 MHz, where the macro runs at 2.8 MHz, so its settling figure is for a frequency that ff_hot never runs at that code. The supply at ff_hot was not broken down by branch. Attempt 7, with the smaller preamplifier load and mirror stage, gave delays of 5.98, 8.17 and 4.53 ns at tt, ss_cold and ff_hot, so attempt 8 trades about 3 ns of delay for matching.
 
-| Figure | Mean | Sigma | Range | Budget |
-|---|---|---|---|---|
-| duty_error_pct | -0.64 | 0.66 | -3.09 to 1.53 | sigma 0.3 |
-| trip_offset_mv | -1.20 | 1.25 | -5.81 to 2.89 | sigma 0.9 |
-| trim_phase_margin_deg (I squarer) | | 6.8 | 27.7 to 68.6 | at least 60 |
-| supply_ua, both squarers | | 1.11 | 14.9 to 19.0 | |
+A mismatch sample costs 50 to 105 s with run 2 alone (three samples at tt, `signoff sim signoff/gauq.toml squarer --corner tt --samples 3 --at full=0 -j 1`, with two to three simulations sharing the machine with other work), against 134 s for the mean-referenced squarer's bench. On attempt 8 these three samples gave a trip error sigma of 1.10 mV (row squarer_offset, max 0.9) and I-to-Q skews of 0.64, 0.51 and 0.26 ns (row squarer_skew, max 0.2). Attempt 7 gave 1.29 mV and 0.68, 0.72 and 0.07 ns.
 
-The trip error sigma fell from 15.6 mV (note "Squarer Offset") to 1.25 mV. In that run the two statistic rows gave no value, because the bench printed both squarers' duty and trip figures under one name and a statistic takes one value a sample. The branch's bench now prints the Q squarer's under duty_error_q_pct and trip_offset_q_mv, and has not been rerun under mismatch since. The I-to-Q skew of the same run (0.30 to 49.3 ns) is not a valid figure: at 7.8 MHz the untrimmed offset put some output edges ahead of their input crossing, and the measure took the next period's edge. Taken modulo the period, the skew still had a median of 2.6 ns and a maximum of 14.8 ns, because the delay depends on the overdrive that the untrimmed offset leaves. The branch's bench now searches each output edge from a quarter period before its input crossing. The skew budget needs the delays read after the trim has settled.
+### 5.4 Whole Macro
 
-The reference starts from VSS when EN rises, so the duty stays at 100 % for 2.8 us at tt and 3.8 us at ss_cold while the mean network charges. The trim winds up to its limit in that time and its recovery, at the first stage's slew rate, sets the settling time. At ss_cold the loop is still settling when the step is applied, so its phase margin there is approximate.
-
-### 4.4 Whole Macro
-
-The osc bench was run once at each of four points on attempt 5 and on main at commit 171afea (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N -j 1`). The table below gives both. Main's tt figure is the one recorded for that commit and was not rerun.
+The osc bench was run once at each of five points on attempt 8 (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N -j 1`, the tt figure from the nominal run of `--samples 3`, one or two runs at a time on a machine shared with other work). Main's figures are those of the CI run of commit c4baac2 and were not rerun. Their run times come from that run, in which eight benches ran at once. The table below gives both. The spacings are PH0 to PH90, PH90 to PH180, PH180 to PH270 and PH270 to PH0.
 
 | Point | Design | spacing_deg | duty_pct | valid_cycles | env_growth_pct | freq_mhz | Run time |
 |---|---|---|---|---|---|---|---|
-| tt, code 16 | attempt 5 | 92.7, 89.0, 93.1, 85.2 | 50.3, 50.3 | 0 | -0.05 | 5.44 | 137 s |
-| tt, code 16 | main | 84.8 to 99.8 | | | | | |
-| ss_cold, code 0 | attempt 5 | 92.6, 88.1, 92.3, 87.0 | 50.1, 50.2 | 7 | -1.28 | 1.13 | 262 s |
-| ss_cold, code 0 | main | 90.3, 92.4, 94.6, 82.7 | 50.7, 51.9 | 0 | -1.29 | 1.13 | 297 s |
-| ff_hot, code 31 | attempt 5 | 86.3, 92.7, 99.3, 81.6 | 49.5, 52.9 | 0 | 4.54 | 12.75 | 113 s |
-| ff_hot, code 31 | main | 86.9, 86.9, 98.7, 87.5 | 48.2, 51.4 | 0 | 4.57 | 12.75 | 121 s |
-| ss_hot, code 16 | attempt 5 | 90.8, 89.1, 96.0, 84.2 | 49.8, 51.1 | 0 | 0.07 | 6.01 | 151 s |
-| ss_hot, code 16 | main | 88.8, 88.7, 98.3, 84.2 | 49.2, 51.8 | 0 | 0.08 | 6.01 | 138 s |
+| tt, code 16 | third cut | 93.0, 86.9, 94.2, 85.9 | 49.9, 50.1 | 9 | 0.05 | 5.40 | 67 s |
+| tt, code 16 | main | 86.6, 88.4, 100.2, 84.8 | 48.5, 52.2 | 0 | 0.08 | 5.45 | 84 s |
+| ss_cold, code 0 | third cut | 92.1, 88.8, 92.2, 86.9 | 50.2, 50.2 | 10 | -0.41 | 1.12 | 131 s |
+| ss_cold, code 0 | main | 89.4, 91.8, 95.6, 83.2 | 50.3, 52.0 | 0 | -0.51 | 1.14 | 124 s |
+| ss_cold, code 31 | third cut | 92.9, 89.0, 92.0, 86.0 | 50.3, 50.1 | 7 | -0.82 | 6.14 | 64 s |
+| ss_cold, code 31 | main | 89.5, 90.1, 96.1, 84.3 | 49.7, 51.5 | 0 | -0.67 | 6.18 | 81 s |
+| ff_hot, code 31 | third cut | 90.6, 88.1, 94.5, 86.8 | 49.5, 50.4 | 5 | 2.96 | 12.53 | 48 s |
+| ff_hot, code 31 | main | 86.5, 86.6, 99.0, 87.9 | 48.0, 51.4 | 0 | 3.01 | 12.63 | 55 s |
+| ss_hot, code 16 | third cut | 93.6, 86.8, 94.1, 85.5 | 49.9, 50.0 | 9 | 0.01 | 5.95 | 58 s |
+| ss_hot, code 16 | main | 89.4, 89.0, 97.8, 83.8 | 49.4, 51.7 | 0 | 0.02 | 6.02 | 87 s |
 
-The trim settles within the run only at ss_cold, code 0, where the run is about 10 us long. At tt the osc record holds 13 cycles (2.5 us). A copy of the osc deck that ran four times longer and saved the trim nodes (kept outside the project) showed the trim still moving until about 4.5 us. Over the 15 cycles after that the duties stayed within 49.6 to 50.7 %, the mean spacings were 93.3, 87.0, 93.8 and 85.9 deg, and single cycles ranged from 84.8 to 95.4 deg. What remains is a lag of Q's two edges by about 3.5 deg against I's, which no duty loop can remove, because it moves both edges of Q together (Q's odd harmonics and its longer comparator delay at the smaller amplitude). At ff_hot, code 31, the first cycles after the kick leave both duties at 56 to 58 %, where main's return to 49 to 50 % within a cycle, and the trim has only about 1 us to pull them back. The cause of that start was not found. A likely one is the difference that the divider capacitor collects between release and the first flip, while OUT and OUTB are static, which the first stage then integrates for about 0.3 us. It was not tested.
+Every mean spacing of the five runs lies within 85 to 95 degrees, and no run reported "timestep too small". Attempt 7 gave mean spacings within 0.8 degrees of these at the same five points, but one valid cycle at ss_hot, code 16, and none at ff_hot, code 31. The power at tt, code 16, is 249.5 uW against 235.8 uW for main. At ss_cold, code 0, and ff_hot, code 31, the single-cycle spacings of attempt 7 were steady from the fourth cycle after the kick.
 
-### 4.5 Status
+What remains is a lag of Q's edges against I's of 3.5 to 4.2 degrees, which moves the first and third spacings up and the other two down. Of this, 2.9 degrees at tt and 3.2 degrees at ss_hot are in the analog waveforms themselves (attempt 7): the centre of Q's half-cycle above its mean lags that of I by 92.9 and 93.2 degrees, while the fundamental's quadrature error is 0.2 and 0.3 degrees (odd harmonics of Q, design review finding R17). The rest is the squarer's longer delay on Q's smaller amplitude (0.4 ns at ss_hot, about 0.9 degrees). At ff_hot, code 31, the third spacing is close to 95 degrees because I's duty rests at 49.5 %. The cause of that residue was not examined.
 
-The trim removes the duty error where it has time to settle: at ss_cold, code 0, the spacings fell from 82.7 to 94.6 deg to 87.0 to 92.6 deg. The osc runs of the other corners are too short for any loop that keeps 60 deg of margin at 1.1 MHz, and ff_hot at code 31 is worse than main's. The cut is therefore not adopted in its present form. Delay, settling after EN, the supply at ff_hot, the skew and the phase margin at tt also miss their budgets. Under mismatch the trip error sigma is 1.25 mV, twelve times lower than the mean-referenced squarer's, but still above 0.9 mV. No mismatch osc run was made.
+### 5.5 Mismatch
+
+Three fixed-seed samples of osc at tt, code 16 (`signoff sim signoff/gauq.toml osc --corner tt --samples 3 --at code=16 -j 1`, and `-j 2` for attempt 8) gave the spacings below. Main gave 12.0 to 165.6 degrees over 30 samples in CI.
+
+| Sample | Attempt | spacing_deg | duty_pct (I, Q) | valid_cycles |
+|---|---|---|---|---|
+| 1 | 7 | 91.4, 89.1, 94.7, 84.8 | 50.0, 50.9 | 1 |
+| 2 | 7 | 85.3, 98.0, 80.3, 96.3 | 50.8, 49.4 | 0 |
+| 3 | 7 | 90.7, 92.4, 91.9, 84.9 | 50.7, 51.1 | 1 |
+| 1 | 8 | 91.9, 89.6, 94.3, 84.2 | 50.3, 50.9 | 0 |
+| 2 | 8 | 89.4, 92.9, 86.2, 91.6 | 50.5, 49.6 | 10 |
+| 3 | 8 | 90.7, 92.9, 91.5, 84.9 | 50.8, 51.1 | 0 |
+
+The trim removes the offsets, but not the change of delay that mismatch brings. In sample 2 of attempt 7 the I squarer's mean delay was 11.1 ns (9.4 ns rise, 12.9 ns fall) against 6.2 ns for Q, about 10 degrees at 5.4 MHz, while the analog waveforms were as in the nominal run (Q's centre 92.5 degrees behind I's). The preamplifier loads of 0.5 um by 0.25 um have about 11 mV of threshold sigma each. A likely cause is that the trim pair then feeds the two load nodes with unequal currents, which slows one edge of the mirror stage. This was not checked beyond the result of attempt 8, whose larger devices bring that sample inside 85 to 95 degrees. Samples 1 and 3 still fall to 84.2 and 84.9 degrees, because Q's duty rests at 50.9 to 51.1 %, so the loop leaves up to 1 % under mismatch. Its source was not found.
+
+### 5.6 Start-Up
+
+One startup run at tt, code 0 (`signoff sim signoff/gauq.toml startup --corner tt --samples 0 --at code=0 -j 1`) gave valid phases 4.64 us after EN on attempt 8 (187 s), as on attempt 7 (255 s). Main gave no run of valid cycles at that point. No other corner was run.
+
+### 5.7 Status
+
+The third cut brings every mean spacing of the five osc runs inside 85 to 95 degrees, with the duties within 49.5 to 50.4 %, where main spans 83.2 to 100.2 degrees. The function row's eight valid cycles are now met at tt and ss_hot, code 16. The operating point converges with no initial state, and no run stopped with "timestep too small". It is proposed in place of the mean-referenced squarer. Open are the delay (7.4 to 11.6 ns against 5), the bench's settling at ff_hot (6.59 us against 5), the trip error sigma (1.10 mV over three samples) and skew (up to 0.64 ns) under mismatch, the duty of up to 51.1 % that the loop leaves under mismatch, and the lag of Q's edges by 3.5 to 4.2 degrees, which leaves two of three mismatch samples at 84.2 and 84.9 degrees.
