@@ -31,7 +31,7 @@ xdut    i q vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 allpas
 * phase loads. The partner's Z goes to VDD, so no loop is closed.
 xld4    q      q      q      jl     vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
 xld5    vref   vref   vref   jl     vdd    vbp vbcp vbn vbcn tb t0 t1 t2 t3 t4 cb0 cb1 cb2 cb3 cb4 vdd 0 ddcc
-xsqq    q      vref   en     vbc    tb t0 t1 t2 t3 t4 ph90 ph270 vdd 0 squarer
+xsqq    q      vref   vref   en     vbc    tb t0 t1 t2 t3 t4 ph90 ph270 vdd 0 squarer
 xl90    l90    ph90   vio    0      sg13g2_inv_1
 xl270   l270   ph270  vio    0      sg13g2_inv_1
 xwq     q      0      cparasitic c=15f

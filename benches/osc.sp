@@ -25,14 +25,12 @@ option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10 klu
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
 
 * ---- Operating point --------------------------------------------------------
-* Below 0 C gmin stepping fails at most codes, and at ss_cold, code 24 the
-* source stepping that follows it failed as well, where source stepping alone
-* converges. Source stepping therefore goes first there. Elsewhere gmin
-* stepping converges and is kept, because the figures move by up to 2
-* degrees with the path that the operating point takes.
-if $temp lt 0
-  option gminsteps=0
-end
+* With no oscillation each squarer's duty loop holds its comparator and
+* inverters at mid-rail, a high-gain state where gmin and source stepping
+* fail at some cold codes (ss_cold, code 0). The transient operating point
+* that follows them then runs 4 us with steps of at most 0.5 ns. With a
+* supply ramp in it the run stopped later with "timestep too small".
+optran 1 1 1 0.5n 4u 0
 
 * ---- Time step --------------------------------------------------------------
 * 1/60 of the estimated period and at most 2 ns, because a latch flip inside

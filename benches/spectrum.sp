@@ -20,6 +20,8 @@
 .control
 set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
+* Transient operating point with a supply ramp if stepping fails, as in osc
+optran 1 1 1 0.5n 4u 0
 save v(xdut.i)
 
 * Probe at least four cycles at the slowest corner, with half a period to

@@ -41,8 +41,8 @@ xensq   ensq   ensqr vsq   0     sg13g2_buf_1
 
 * ---- Devices and loads ----------------------------------------------------------
 * Two squarers on one input, so the I-to-Q skew is read under mismatch.
-xsqi    in     vref  ensq  vbc   tb t0 t1 t2 t3 t4 outi outbi vsq 0 squarer
-xsqq    in     vref  ensq  vbc   tb t0 t1 t2 t3 t4 outq outbq vsq 0 squarer
+xsqi    in     vref   vref  ensq  vbc   tb t0 t1 t2 t3 t4 outi outbi vsq 0 squarer
+xsqq    in     vref   vref  ensq  vbc   tb t0 t1 t2 t3 t4 outq outbq vsq 0 squarer
 xloi    outin  outi  vsq   0     sg13g2_inv_1
 xlobi   outbin outbi vsq   0     sg13g2_inv_1
 xloq    outqn  outq  vsq   0     sg13g2_inv_1

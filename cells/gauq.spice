@@ -22,8 +22,12 @@ xc2    IC2  VSS  cap_cmim w=21u   l=21u                   $ 0.66 pF, sets f with
 xrz    I    IC2  VSS rppd w=1u l=6.7u                     $ 1.8 kOhm
 
 * ---- Squarers ---------------------------------------------------------------
-xsqi   I    VREF EN   VBC  TB T0 T1 T2 T3 T4 PH0  PH180 VDD VSS squarer
-xsqq   Q    VREF EN   VBC  TB T0 T1 T2 T3 T4 PH90 PH270 VDD VSS squarer
+* Q's squared edges lag I's by 2 to 5 degrees (Q's odd harmonics and its
+* smaller slope). I's squarer therefore takes about 1/28 of Q on its AUX
+* input, which delays I's edges by about 3 degrees at every code, and Q's
+* squarer has AUX on VREF so both present the same devices.
+xsqi   I    Q    VREF EN   VBC  TB T0 T1 T2 T3 T4 PH0  PH180 VDD VSS squarer
+xsqq   Q    VREF VREF EN   VBC  TB T0 T1 T2 T3 T4 PH90 PH270 VDD VSS squarer
 
 * ---- Wire loads -------------------------------------------------------------
 * Estimated from the floorplan: the loop nets cross the all-pass block, the

@@ -2,7 +2,7 @@
 * squarer.spice  Duty-locked comparator with inverter outputs
 * ----------------------------------------------------------------------------
 
-.subckt squarer IN REF EN VBC TB T0 T1 T2 T3 T4 OUT OUTB VDD VSS
+.subckt squarer IN AUX REF EN VBC TB T0 T1 T2 T3 T4 OUT OUTB VDD VSS
 
 * ---- Enable ----------------------------------------------------------------
 xmen_n  enb   EN    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter
@@ -15,8 +15,10 @@ xmbu    vbl   EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 * the stage gains without latching. The duty loop removes the offsets of the
 * pair and load, but their mismatch still changes the delay.
 xmct    cs    vbl   VDD   VDD  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 2 uA
-xmc1    ca    IN    cs    cs   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 fF on IN
-xmc2    cb    REF   cs    cs   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ matches xmc1
+xmc1    ca    IN    cs    cs   sg13_lv_pmos w=2.1u l=0.5u ng=14 as=0.41p ad=0.36p ps=6.6u pd=5.8u   $ 2 fF on IN, fingers as wide as xmc1a
+xmc2    cb    REF   cs    cs   sg13_lv_pmos w=2.1u l=0.5u ng=14 as=0.41p ad=0.36p ps=6.6u pd=5.8u   $ matches xmc1
+xmc1a   ca    AUX   cs    cs   sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ one finger at twice the length, about 1/28 of AUX
+xmc2a   cb    REF   cs    cs   sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ matches xmc1a
 xmc3    ca    ca    VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 0.5 um2, smaller ones slowed one edge under mismatch
 xmc4    cb    cb    VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ matches xmc3
 xmc5    ca    cb    VSS   VSS  sg13_lv_nmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ ratio 0.75
@@ -66,7 +68,7 @@ xmp4    pn    T4    VSS   VSS  sg13_lv_nmos w=4.8u l=8u as=1.632p ad=1.632p ps=1
 xmpe    pr    EN    pn    VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ pump off while disabled
 xmpu    pr    EN    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ pump off while disabled
 xmpd    pr    pr    VDD   VDD  sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ pump reference
-xmps    ps    prf   VDD   VDD  sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ matches xmpd
+xmps    ps    prf   VDD   VDD  sg13_lv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ 1.5 times xmpd
 * The code lines carry ripple at the oscillation frequency from the
 * conveyors' sinks, and a pump current that follows OUT shifts the duty.
 * The copy is therefore filtered.

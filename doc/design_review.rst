@@ -154,13 +154,15 @@ built yet and the item stands in signoff/pending.
      - The squarer offset is 15.6 mV sigma against 44 to 78 mV of
        amplitude, so the spacing under mismatch spreads by about 15 degrees.
      - serious
-     - Duty-locked squarer. Two cuts were simulated and neither is adopted
-       (note "Duty-Locked Squarer, First and Second Cuts"): the first gave
-       13 ns of delay, 9 us of settling and 1.5 % of duty error sigma; the
-       second, a duty trim on the present comparator, brought the trip error
-       sigma to 1.25 mV but settles in 8.8 us at tt, longer than the osc
-       records, and leaves Q's edges 3.5 degrees late.
-     - squarer_offset, spacing_mismatch (present, failing)
+     - Duty-locked squarer, third cut (note "Duty-Locked Squarer, First to
+       Third Cuts"): a preamplifier whose load stays below latching, a trim
+       pair in parallel with the input pair, and a charge pump steered by
+       OUT and OUTB into a lossy integrator. The pump current follows the
+       code, so the correction per cycle holds over the codes. The loop
+       removes every static offset; the delay's change with mismatch
+       remains.
+     - squarer_offset, squarer_skew, squarer_duty, squarer_settling,
+       spacing_mismatch (present)
    * - R16
      - A slow duty loop needs 5 to 10 us to remove the offset, and "valid"
        accepted spacings of 45 to 135 degrees, so start-up could not show it.
@@ -168,6 +170,8 @@ built yet and the item stands in signoff/pending.
      - A cycle is valid only when all four spacings lie within 85 to 95
        degrees. The osc bench still starts from its operating point with EN
        high, because a run from EN would cost about three times the CI time.
+       With no oscillation the duty loops hold their comparators balanced,
+       so the operating point starts with the offsets already trimmed.
      - startup and valid_cycles with the new definition, and the recovery
        runs of `make recovery` (present)
    * - R17
@@ -175,7 +179,10 @@ built yet and the item stands in signoff/pending.
        duty, by 1.2 to 2.4 degrees.
      - moderate
      - osc prints spacing_excess_deg, the squared spacing less the analog
-       one, so the squarers' share is seen at every code and corner.
+       one, so the squarers' share is seen at every code and corner. With
+       the duty loop in place Q's edges lagged I's by 2 to 5 degrees, so
+       I's squarer takes about 1/28 of Q on an extra input device, which
+       delays I's edges by about 3 degrees at every code.
      - osc spacing_excess_deg, spacing, spacing_mismatch (present)
    * - R18
      - A Z mirror large enough to match puts a pole near 10 to 30 times f,
@@ -228,10 +235,10 @@ built yet and the item stands in signoff/pending.
      - The squarer's input buffer and the duty loop are feedback loops
        whose stability is not shown.
      - moderate
-     - The duty loop is not adopted (R15); the second cut's trim showed 52
-       to 71 degrees of phase margin (tt, ss_cold, ff_hot). The buffer of the present squarer
-       is a unity-gain amplifier with no phase-margin figure.
-     - to come
+     - The third cut has no input buffer. The squarer bench steps the duty
+       loop with a second harmonic and reads its phase margin from the
+       overshoot of the trim.
+     - squarer_stability at every corner (present)
    * - R25
      - At ff, 1.32 V and 105 C with passives wcs (a crossing that no
        sign-off corner holds) the loop decays by 17.5 % a cycle at code 31

@@ -31,6 +31,8 @@ Other fixes were tried on code 24 and dropped. A nodeset of every node, taken fr
 
 The figures depend on the path that the operating point takes. Within reltol = 1e-3 the DC level of I is free by several millivolts (ss_cold, code 0: 199.8 mV after gmin stepping, 205.3 mV after source stepping), and the mean references of the squarers start from it and settle with a time constant of 1.3 us, so the spacings in the measured cycles move with it. Source stepping also leaves the squarer .ic nodes free, so the latches start in the other state. Where gmin stepping had failed before (codes 16, 23 and 25) the spacings moved by less than 0.15 degree. Where it had converged (codes 0 and 6, and 1, 3, 11, 15, 19 and 22 that were not run) they moved by up to 1.9 degrees, and the frequency by up to 0.15 %. At the other corners gmin stepping converges and is kept, because skipping it there moved ff_hot, code 31 by 0.35 % in frequency and 0.84 degree in spacing with nothing else changed.
 
+With the duty-locked squarer (note "Duty-Locked Squarer, First to Third Cuts", section 5.8) the rule above no longer held: source stepping first failed at ss_cold, code 0, and the default order failed at code 6, both in every order and with larger iteration limits, while the default order converged at codes 0 and 24. The source-first rule was removed, and osc and spectrum set `optran 1 1 1 0.5n 4u 0`, so that only where both stepping methods fail a transient operating point of 4 us with steps of at most 0.5 ns follows. With the final squarer netlist code 6 converged by stepping (1.94 MHz, 0.33 degree, spacings 88.3 to 91.5 degrees) and code 0 needed the transient. Its default of 100 ns steps had failed, and a 2 us supply ramp (`optran 1 1 1 1n 4u 2u`) converged but the run then stopped at 4.8 us with "timestep too small" at node vdd. With 0.5 ns steps code 0 gave 1.052 MHz, 0.27 degree, spacings of 88.4 to 91.9 degrees and 10 valid cycles, with I still growing by 6 % a cycle at 51.7 mV. As noted above, a transient operating point leaves the loop part-way into an oscillation, so the runs that take it start from a different state than the others: the stepping operating point of the netlist before section 5.8 gave 1.018 MHz at this point.
+
 ## Run cost
 
 In the CI run of commit c4baac2 the 158 osc runs took 195 core-minutes on a machine running 8 benches at once. Most of a run is the evaluation of the transistor models, so its cost follows the number of Newton iterations: the operating point, and the time points with about four iterations each. Three changes were made.

@@ -112,3 +112,22 @@ One startup run at tt, code 0 (`signoff sim signoff/gauq.toml startup --corner t
 ### 5.7 Status
 
 The third cut brings every mean spacing of the five osc runs inside 85 to 95 degrees, with the duties within 49.5 to 50.4 %, where main spans 83.2 to 100.2 degrees. The function row's eight valid cycles are now met at tt and ss_hot, code 16. The operating point converges with no initial state, and no run stopped with "timestep too small". It is proposed in place of the mean-referenced squarer. Open are the delay (7.4 to 11.6 ns against 5), the bench's settling at ff_hot (6.59 us against 5), the trip error sigma (1.10 mV over three samples) and skew (up to 0.64 ns) under mismatch, the duty of up to 51.1 % that the loop leaves under mismatch, and the lag of Q's edges by 3.5 to 4.2 degrees, which leaves two of three mismatch samples at 84.2 and 84.9 degrees.
+
+### 5.8 Q's Lag, Pump Current and the Operating Point in the Macro
+
+The third cut was merged with the all-pass section whose lead zero is a follower slice (note "Loop Gain at ff with Slow Passives"). The amplitude of I rose from 76 to 92 mV at tt, code 16, and to 138 mV at ff_hot, code 16. With it, osc at tt, code 16, gave 93.5, 85.9, 95.4 and 85.2 degrees, with Q's edges 4.4 degrees behind I's, and I's duty rested at 48.9 % at ff_hot, code 16, because the pump's correction per cycle falls with the amplitude. The osc operating point also failed at ss_cold, codes 0 and 6, with gmin and source stepping in either order.
+
+Q's lag is cancelled by interpolation. A fifth device on the preamplifier's IN side takes the other phase on a new AUX input, so the comparator sees I plus a small part of Q, which delays I's edges by a fixed angle at every code and frequency. A matching device on the REF side keeps the pair symmetric. Each run below is one `signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N -j 1` on a copy of the merged netlist. The spacings are given as the four values in order.
+
+| Attempt | Change | tt, code 16 | ss_hot, code 16 | ff_hot, code 16 | ss_cold, code 31 |
+|---|---|---|---|---|---|
+| 0 | merged, no AUX | 93.5, 85.9, 95.4, 85.2 | 94.4, 85.3, 95.7, 84.6 | 91.4, 85.1, 97.2, 86.2 | 93.6, 88.2, 92.7, 85.5 |
+| 1 | AUX 0.15u/1u in both squarers (I takes Q, Q takes I) | 86.0, 93.4, 87.6, 93.0 | 88.9, 91.0, 89.8, 90.3 | 83.0, 93.5, 87.6, 95.9 | |
+| 2 | Input pair 28 fingers of 0.15u/0.5u, AUX one such finger, both squarers | 86.9, 91.9, 89.1, 92.1 | 88.2, 91.0, 89.7, 91.1 | 84.1, 90.9, 90.7, 94.2 | |
+| 3 | Attempt 2 with AUX in I's squarer only | 90.9, 87.7, 93.9, 87.4 | 91.3, 87.8, 93.3, 87.6 | 88.7, 86.3, 96.9, 88.2 | 91.4, 91.0, 90.0, 87.6 |
+| 4 | Attempt 3 with the pump mirror at 1.5 times | 91.4, 87.9, 93.4, 87.3 | 92.1, 87.9, 93.0, 87.1 | 90.1, 86.9, 95.2, 87.8 | op failed |
+| 5 | Input pair 14 fingers (2.1u/0.5u), AUX 0.15u/1u in I's squarer only, pump at 1.5 times, transient operating point as fallback | 91.2, 88.4, 92.7, 87.7 | 92.1, 87.7, 93.0, 87.1 | 90.7, 87.1, 94.6, 87.6 | 90.0, 90.8, 90.0, 89.2 |
+
+Attempt 1 overcorrected by about twice the estimate, because the 0.15 um device is relatively stronger than its W/L (narrow-width effect) and the ratio moved with the corner (5.6 to 9 degrees). Fingers of one width make the ratio follow geometry (attempt 2). The 28-finger pair doubled the capacitance on I and Q, and at ss_cold, code 31, the loop's envelope then fell by 1.17 % a cycle. Attempt 5 keeps the pair's 2 fF. Its AUX device is twice the finger's length, so its share is about 1/28 by W/L and less certain than attempt 2's. The 1.5 times pump current brought I's duty at ff_hot, code 16, from 48.5 % to 49.1 to 49.3 %. Attempt 5 also gave ss_cold codes 2 and 6 at 88.5 to 92.0 and 88.3 to 91.5 degrees with 9 and 10 valid cycles, and ff_hot, code 31, at 87.8 to 94.0 degrees. Attempt 5 is the netlist in cells/squarer.spice.
+
+The operating point of the macro with both duty loops balanced at mid-rail is a high-gain state. Gmin and source stepping failed at ss_cold, codes 0 and 6, in either order, and with larger iteration limits. osc and spectrum now set `optran 1 1 1 1n 4u 2u`, so that when stepping fails the transient operating point ramps the supplies over 2 us with a 1 ns step; that converged at code 6. Where stepping converges nothing changes.
