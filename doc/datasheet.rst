@@ -84,13 +84,16 @@ ddcc1, which forms Q = 2 VC - I, sees a differential input.
 3.2 Loop
 --------
 
-The all-pass section charges C1 (cap_cmim, with R1z in series) from Z2, so VC
-is a low-pass copy of I. The integrator discharges C2 (cap_cmim, with Rz in
-series) from Z5. The replica loops and the Z mirrors delay the loop by about
-1.4 ns. That delay is both a quadrature error and extra loop gain. Rz C2 adds
-an equal lead in the integrator, so I leads Q by 90 degrees. R1z adds a loss
-in the all-pass section that grows with the code exactly as the section's own
-delay does, so the excess gain and the amplitude stay the same over the code.
+The all-pass section charges C1 (cap_cmim) from Z2, so VC is a low-pass copy
+of I. The integrator discharges C2 (cap_cmim, with Rz in series) from Z5. The
+replica loops and the Z mirrors delay the loop by about 1.4 ns. That delay is
+both a quadrature error and extra loop gain. Rz C2 adds an equal lead in the
+integrator, so I leads Q by 90 degrees. C1 returns to the source of a follower
+slice (46 units of the conveyor's X stage, 4.6 uA at tt) instead of VSS. Its
+1/gm is the section's lead resistor and follows the conveyors' Rx over process
+and temperature, where a resistor over-compensated at ff, 1.32 V, 105 C with
+slow passives and the loop decayed. The slice's gate sits on a small stack to
+VSS with its own MOS capacitor, so the return does not follow VDD.
 
 3.3 Bias
 --------
@@ -110,11 +113,17 @@ end at 1.08 V.
 3.4 Squarers
 ------------
 
-Each squarer buffers its input and compares the buffer output against a
-two-section rhigh and cap_cmim low-pass of it, so it switches at the mean of
-its own input and removes the DC offsets of the conveyors. The comparator is a
-PMOS pair with a cross-coupled NMOS load (ratio 1.3, which sets the hysteresis) and an
-inverter output. NOR gates hold both outputs low while EN is low.
+Each squarer compares its input with VREF in a PMOS pair whose NMOS load has
+cross-coupled devices at 0.75 of the diodes, so the stage gains without
+latching. A gain stage and inverters follow, and NOR gates hold both outputs
+low while EN is low. A duty loop sets the switching point: a charge pump,
+steered by OUT and OUTB and scaled with the code like the tuning current,
+charges a lossy integrator whose differential voltage drives a trim pair in
+parallel with the input pair, until OUT is high for half the period. The loop
+removes the offsets of the conveyors and the comparator and the even-order
+asymmetry of its input. I's squarer also takes about 1/28 of Q on a fifth
+input device, which delays I's edges by about 3 degrees and cancels the lag
+that Q's odd harmonics and smaller slope give Q's edges.
 
 4 Characteristics
 =================

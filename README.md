@@ -11,14 +11,14 @@ GAUQ is a four-phase clock macro for an interleaved buck controller. A current-t
                                                                             |
   I  +----------------------- allpass ------------------------+  Q          |
  +-->| ddcc2 (Vth = I)   X2 --+-- X3   ddcc3 (Vth = VC)       |-----+       |
- |   |   Z2 --> C1 + R1z at VC (cap_cmim, rppd)               |     |       |
+ |   |   Z2 --> C1 at VC, to a follower slice (cap_cmim)      |     |       |
  |   | ddcc1 (Vth = 2 VC - I, X1 = Q) ----------------------->|     |       |
  |   +--------------------------------------------------------+     |       |
  |   +---------------------- integrator ----------------------+     |       |
  +---| ddcc4 (Vth = Q)   X4 --+-- X5   ddcc5 (Vth = VREF)     |<----+       |
      |   Z5 --> C2 + Rz at I (cap_cmim, rppd)                 |             |
      +--------------------------------------------------------+             |
-  I --> squarer --> PH0, PH180        Q --> squarer --> PH90, PH270
+  I (+ Q/28) --> squarer --> PH0, PH180    Q --> squarer --> PH90, PH270
 ```
 
 The design is described in the datasheet, GAUQ Quadrature Clock Macro. The findings of the design review and the tests that cover them are in GAUQ Design Review Findings, section 2, and each design failure met so far has a short note of its own in the design notes.
