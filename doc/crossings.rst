@@ -60,8 +60,13 @@ Findings:
 1. **The loop decays at ff_wcs_hot** (code 31 at -17.5 %/cycle, I at 10 mV and
    falling; code 16 at -1.5 %/cycle). This is a stop of the macro inside the
    specified range. Cause and attempts: note "Loop Gain at ff with Slow
-   Passives". Not mended yet; it stands in signoff/pending as
-   crossing_ff_wcs_hot.
+   Passives". It was mended by returning C1 to a follower slice whose 1/gm
+   follows the conveyors. Single osc runs with that slice (`signoff sim
+   benches/crossings.toml osc --corner C --samples 0 --at code=N`) gave
+   +0.52 %/cycle at ff_wcs_hot, code 31 (9.19 MHz, 87.4 mV), +0.58 % at
+   tt_1v08_hot, code 31, -0.20 % at ss_1v32_cold, code 31, +0.18 % at
+   ss_bcs_cold, code 31 and -0.01 % at ff_1v08_hot, code 0. The table above
+   has not been rerun with it, nor with the duty-locked squarer.
 2. **No crossing holds a run of valid cycles** except tt_1v08_hot at code 31:
    the squared spacings reach 82 to 102 degrees, the same squarer error that
    the sign-off corners show (spacing, function_corners and startup in

@@ -247,12 +247,17 @@ built yet and the item stands in signoff/pending.
        it is largest at wcs and 105 C where the fast conveyors need the
        least.
      - serious
-     - Not fixed. A shorter rppd and an rppd with an rhigh share were
-       simulated (note "Loop Gain at ff with Slow Passives"); each moved
-       the failure to another corner. The fix is a zero resistor that
-       follows the conveyors' transconductance.
-     - `make crossings` (present, failing at ff_wcs_hot); listed in
-       signoff/pending as crossing_ff_wcs_hot
+     - C1 returns to the source of a follower slice of 46 conveyor X-stage
+       units instead of through R1z to VSS, so the lead resistor is the
+       slice's 1/gm and follows Rx over process and temperature. The slice's
+       gate sits on a stack to VSS, so the return does not follow VDD (row
+       allpass_supply). A shorter rppd and an rppd with an rhigh share had
+       each moved the failure to another corner (note "Loop Gain at ff with
+       Slow Passives"). The larger amplitude at ff_hot costs the project's
+       harmonic row there (-24.47 dBc against -25).
+     - osc at ff_wcs_hot, codes 16 and 31, with the slice (single runs
+       through benches/crossings.toml, +0.09 and +0.52 %/cycle); the whole
+       of `make crossings` has not been rerun
    * - T1
      - A repeated production test can return the previous result: with PH0
        stopped, stale counts and check flags survive a new test_en pulse.

@@ -131,3 +131,5 @@ Q's lag is cancelled by interpolation. A fifth device on the preamplifier's IN s
 Attempt 1 overcorrected by about twice the estimate, because the 0.15 um device is relatively stronger than its W/L (narrow-width effect) and the ratio moved with the corner (5.6 to 9 degrees). Fingers of one width make the ratio follow geometry (attempt 2). The 28-finger pair doubled the capacitance on I and Q, and at ss_cold, code 31, the loop's envelope then fell by 1.17 % a cycle. Attempt 5 keeps the pair's 2 fF. Its AUX device is twice the finger's length, so its share is about 1/28 by W/L and less certain than attempt 2's. The 1.5 times pump current brought I's duty at ff_hot, code 16, from 48.5 % to 49.1 to 49.3 %. Attempt 5 also gave ss_cold codes 2 and 6 at 88.5 to 92.0 and 88.3 to 91.5 degrees with 9 and 10 valid cycles, and ff_hot, code 31, at 87.8 to 94.0 degrees. Attempt 5 is the netlist in cells/squarer.spice.
 
 The operating point of the macro with both duty loops balanced at mid-rail is a high-gain state. Gmin and source stepping failed at ss_cold, codes 0 and 6, in either order, and with larger iteration limits. osc and spectrum now set `optran 1 1 1 1n 4u 2u`, so that when stepping fails the transient operating point ramps the supplies over 2 us with a 1 ns step; that converged at code 6. Where stepping converges nothing changes.
+
+The clean-clone CI run of commit 24d72ff (attempt 5 in the macro) put every spacing at tt, ss_cold and ss_hot inside 85 to 95 degrees, at every code. At ff_hot the third spacing reached 95.0 to 95.7 degrees at the low codes. The duty of PH0 there (code 4, read cycle by cycle from that run's waveforms) rose from 42.9 % after the kick to 48.9 % within 2.5 us and then stayed at 48.7 to 48.9 %, while PH90 stayed at 50.8 %. The loop has therefore settled, and the residue is the loop's own: the lossy integrator keeps about 3 % of its diode conductance, so a trim held against a large offset needs a standing duty error, and at ff_hot the amplitude (138 mV) and the even-order asymmetry are largest while the pump current at the low codes is smallest (6 units at code 0). The 1.5 times pump current of attempt 4 halved it. A higher cross-coupled ratio or a larger base current of the pump are the next steps; both lower the margin (the first against latching under mismatch, the second the loop's phase margin at ss_cold), and neither has been tried.
