@@ -137,8 +137,14 @@ ss_hot (ss, 1.08 V, 105 C, low values).
 
 The figures of this section come from one whole sign-off run,
 `signoff run signoff/gauq.toml -j 8`, made by .ci/run on a clean clone of
-commit dd95a8a on 2026-12-24. The benches and cells of the present commit are
-those of that run.
+commit dd95a8a on 2026-12-24. That commit had the mean-referenced squarer and
+a resistor (R1z) in series with C1. The present commit has the duty-locked
+squarer and the follower-slice return of C1, so the tables below and the
+plots do not describe it yet. The worst figures of the present circuit, from
+the CI run of commit 24d72ff, are given in the README's results table; with
+them the amplitude of I is about a fifth larger, the squared spacings at tt,
+ss_cold and ss_hot lie within 86.6 to 93.4 degrees at every code, and the
+squarer's trip error sigma under mismatch is 0.60 mV.
 
 4.1 Oscillator
 --------------
@@ -323,13 +329,16 @@ of the squarer bench). Neither row is met.
 
 The benches and rows are listed in signoff/gauq.toml and signoff/allpass.toml,
 and everything that is not met or not built stands in signoff/pending. The
-drawn all-pass section passes its own sign-off (DRC, LVS, extraction and
-allpass_top, at least 6.60 MHz at every corner). Not met: the squared spacing
-and everything that needs valid cycles (function_corners, startup, the
-recovery runs), the squarer offset, the Z mirror matching, the conveyor's
-saturation margins at ss_hot, the amplitude windows, and the loop at ff with
-slow passives at 1.32 V and 105 C, which decays (GAUQ Crossings and Changes of
-State, section 1). Two duty-locked squarers were simulated and not adopted.
+drawn all-pass section passes its own sign-off (DRC, LVS, extraction,
+allpass_top and allpass_supply). In the CI run of commit 24d72ff the squared
+spacing misses by up to 0.7 degree at ff_hot's low codes, where the duty loop
+settles with PH0 at 48.8 %, and function_corners misses at ff_hot. Not met
+either: six osc runs and four mismatch samples without an operating point,
+the spacing under mismatch (the squarers' delay changes with mismatch), two
+startup runs, the squarer's delay, settling at ff_hot and skew, the Z mirror
+matching, the conveyor's saturation margins at ss_hot, the amplitude windows,
+the harmonics at ff_hot and the envelope growth at ss_cold, code 31. The
+crossings and recovery runs have not been repeated with the present circuit.
 The real-number model, the test-mode logic and its flow are not built yet.
 
 6 Test Mode (planned)

@@ -27,27 +27,27 @@ The design is described in the datasheet, GAUQ Quadrature Clock Macro. The findi
 
 The all-pass section is simulated from Magic's extraction of its drawn layout, with its parallel units merged by m (`make extract`); every other block is simulated from its schematic (transistors with junction areas and estimated wire loads). The model and the test logic are not built yet.
 
-The table below gives the worst value of each locked row over the corners (tt, ss_cold, ff_hot, ss_hot) and codes it covers, from the whole sign-off run that .ci/run made on a clean clone of commit dd95a8a on 2026-12-24 (`signoff run signoff/gauq.toml -j 8`). The benches and cells of the present commit are the same as in that run. Its last line was SIGNOFF FAIL, because the osc run at ss_cold, code 24 lost its operating point and left the quadrature row unmeasured; that row now stands in signoff/pending with the other rows that are not met.
+The table below gives the worst value of each locked row over the corners (tt, ss_cold, ff_hot, ss_hot) and codes it covers, from the whole sign-off run that .ci/run made on a clean clone of commit 24d72ff on 2026-12-25 (`signoff run signoff/gauq.toml -j 8`). The benches and cells of the present commit are the same as in that run. Its last line was SIGNOFF FAIL, because six osc runs lost their operating point (ss_cold codes 4, 11, 15, 23 and 29, tt code 28) and left the quadrature row without those figures, and the squarer offset row, then listed as open, was met; signoff/pending now lists the one and not the other.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: frequency at tt, code 16 | 3 to 6 MHz | 5.45 MHz | tt | met |
-| function_corners: valid cycles, code 16 | at least 8 | 0 | every corner | missed (squarer spacing) |
-| tune_low: code 0 | at most 3 MHz | 2.84 MHz | ff_hot | met (extracted section) |
-| tune_high: code 31 | at least 6 MHz | 6.18 MHz | ss_cold | met (extracted section) |
-| quadrature, every code | at most 3 deg | 1.13 deg over 127 of 128 runs | ff_hot, code 30 | no figure at ss_cold, code 24 (operating point) |
-| spacing, every code | 85 to 95 deg | 80.96 and 103.5 deg | ss_cold code 4, ff_hot code 21 | missed (222 of 508 values) |
-| spacing_mismatch, 30 samples | 85 to 95 deg | 2 samples stop | tt, code 16 | missed |
-| harmonics, code 16 | at most -25 dBc | -26.95 dBc | tt | met |
-| startup, codes 0 and 31 | at most 20 us | no valid run | every corner | missed (squarer spacing) |
-| power, code 16 | at most 600 uW | 236 uW | tt | met |
+| function_tt: frequency at tt, code 16 | 3 to 6 MHz | 5.02 MHz | tt | met |
+| function_corners: valid cycles, code 16 | at least 8 | 1 | ff_hot (tt 9, ss_cold 10, ss_hot 10) | missed at ff_hot |
+| tune_low: code 0 | at most 3 MHz | 2.55 MHz | ff_hot | met (extracted section) |
+| tune_high: code 31 | at least 6 MHz | 6.10 MHz | ss_cold | met (extracted section) |
+| quadrature, every code | at most 3 deg | 1.65 deg over 122 of 128 runs | ff_hot, code 31 | six runs without an operating point |
+| spacing, every code | 85 to 95 deg | 95.67 deg (8 of 488 values outside) | ff_hot, codes 0 to 10 | missed at ff_hot; tt, ss_cold and ss_hot within 86.6 to 93.4 deg |
+| spacing_mismatch, 30 samples | 85 to 95 deg | 40.5 to 139.1 deg (9 of 26 samples within) | tt, code 16 | missed; four samples without an operating point |
+| harmonics, code 16 | at most -25 dBc | -25.51 dBc | tt | met |
+| startup, codes 0 and 31 | at most 20 us | 1.9 to 7.3 us in six runs | every corner | missed: ss_cold code 31 and ff_hot code 0 gave no figure |
+| power, code 16 | at most 600 uW | 256 uW | tt | met |
 | model_agreement | at most 3 % | not built | | open |
-| duty (stretch), every code | 48 to 52 % | 47.2 and 53.4 % | ff_hot code 20, ss_cold code 5 | missed |
+| duty (stretch), every code | 48 to 52 % | 48.82 and 50.96 % | ff_hot, codes 2 and 0 | met where measured |
 | ddcc_stability, codes 0 and 31 | at least 60 deg | 65.8 deg | ff_hot, code 0 | met |
 | bias_startup | at most 5 us | 1.36 us | ss_cold | met |
 | logic and flow rows | | not built | | open |
 
-Of the rows of the project's own, the conveyor's input range, fold sinks, followers, Z headroom and tracking, and the harmonics at ss_cold and ff_hot (-25.4 dBc worst) are met; the saturation margins at ss_hot, the amplitude windows, Z mirror matching, the squarer offset (sigma 18.0 mV) and the envelope growth under mismatch are not. The drawn section's own row, allpass_top, is met in signoff/allpass.toml (SIGNOFF PASS in the same CI run).
+Of the rows of the project's own, the conveyor's input range, fold sinks, followers, Z headroom and tracking, the harmonics at ss_cold, and the squarer's trip error under mismatch (sigma 0.60 mV against 0.9), duty (-0.06 % worst), and duty-loop phase margin (62.3 degrees worst) are met. The saturation margins at ss_hot, the amplitude windows, Z mirror matching, the harmonics at ff_hot (-24.40 dBc against -25), the squarer's delay (7.2 to 11.6 ns against 5), its settling at ff_hot (6.59 us against 5) and skew under mismatch, and the envelope growth at ss_cold, code 31 (-1.02 %/cycle after the kick) and under mismatch are not. The drawn section's rows, allpass_top and allpass_supply, are met in signoff/allpass.toml (SIGNOFF PASS in the same CI run).
 
 The whole list of figures, for every code and corner, is written by each run to build/signoff/gauq/spec/table.md. What is not met stands in signoff/pending, which CI prints. The crossings of the specified ranges and the changes of state (code, EN, supply ramp) are recorded in GAUQ Crossings and Changes of State.
 
@@ -84,9 +84,9 @@ One bench at one corner can be run while designing with `signoff sim signoff/gau
 
 ## CI time
 
-Three clean-clone runs of .ci/run were made in this stop, all on 8 cores. The last, of commit c4baac2 (the present benches and cells), passed: SIGNOFF PASS for allpass (77 s) and SIGNOFF OPEN for gauq (2545 s), 44.7 minutes in all and 335 core-minutes of CPU, on a machine running no other simulation. The two before it: the run of commit dd95a8a took 64.6 minutes on a machine shared with other simulations (gauq 3717 s, allpass 94 s) and 322 core-minutes of CPU. The run of commit f44bf9c, on an otherwise idle machine, took 40.3 minutes (gauq 2299 s, allpass 64 s) and 298 core-minutes. Both are over the budget of 30 minutes on 8 cores and 180 core-minutes; on 2 cores the second would take about 150 minutes, an estimate from its core-minutes that was not run, which is past CI's 120-minute limit. This stays open.
+The clean-clone run of .ci/run of commit 24d72ff took 45.4 minutes on 8 cores (gauq 2507 s, allpass 153 s), on a machine running no other simulation. The budget is 30 minutes on 8 cores and 180 core-minutes; on 2 cores the run would take about 165 minutes, an estimate that was not run, which is past CI's 120-minute limit. This stays open.
 
-The gauq run holds 158 osc runs (32 codes at four corners and 30 mismatch samples), 8 startup runs, 3 spectrum runs, the conveyor, bias, Z mirror and squarer benches (30 samples each where a row is under mismatch) and the planted fault. The slowest benches are startup at code 31 (over 8 minutes each on the shared machine) and osc at the low codes at ss_cold (about 2 minutes each); at tt, code 31 an osc run takes about 50 s. Merging the extracted section's parallel units made each osc run about 2.4 times faster; most of the remaining time is the evaluation of about 430 transistors at each Newton iteration.
+The gauq run holds 158 osc runs (32 codes at four corners and 30 mismatch samples), 8 startup runs, 3 spectrum runs, the conveyor, bias, Z mirror and squarer benches (30 samples each where a row is under mismatch) and the planted fault. In that run ngspice used 324 core-minutes: 219 in the osc runs, 52 in startup, 41 in the squarer bench (34 runs), 7 in spectrum and 6 in the rest (from the times of each run's files). The osc deck uses KLU and a step of 1/200 of the estimated period below 2.5 MHz, which took about a fifth off each low-code run of the earlier netlist (note "Whole-macro simulation"), but the duty-locked squarer's operating points, several of which fall through to the transient fallback, took that back.
 
 ## Layout
 
