@@ -33,8 +33,8 @@ save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
 optran 1 1 1 0.5n 4u 0
 
 * ---- Time step --------------------------------------------------------------
-* 1/60 of the estimated period and at most 2 ns, because a latch flip inside
-* a long step stopped the run with "timestep too small". Below 2.5 MHz the
+* 1/60 of the estimated period and at most 2 ns, because a latch flip of the
+* earlier squarer inside a long step stopped the run with "timestep too small". Below 2.5 MHz the
 * 2 ns cap gave up to 480 steps a period, so there the step is 1/200 of the
 * estimated period. That is at least 130 steps of the real period, and it
 * moved the spacings at code 0 by less than 0.3 degree.

@@ -33,7 +33,7 @@ option method=gear reltol=1e-3 gmin=1e-10
 save v(en) v(ph0) v(ph90) v(ph180) v(ph270)
 
 * ---- Time step --------------------------------------------------------------
-* 2 ns, because a latch flip inside a long step stopped the run with "timestep
+* 2 ns, because a latch flip of the earlier squarer inside a long step stopped the run with "timestep
 * too small". fnom is a low estimate of the frequency, scaled by temperature
 * as in osc. Below 2.5 MHz the step is 1/200 of its period, where 2 ns gave
 * up to 480 steps a period.
