@@ -2,18 +2,29 @@
 # Makefile  GAUQ set-up, typical run and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON ?= python3
 CORES  ?= $(shell nproc)
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: setup osc layout extract rules pytest signoff test crossings recovery clean
+# Benches, posts and the model bench call python3, which must be the
+# environment's, with numpy.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup osc layout extract rules pytest logic flow signoff test crossings recovery clean
 
 # ---- Set-up -----------------------------------------------------------------
-setup:
+# A system Python may be externally managed and refuse pip, so the packages
+# go into a virtual environment under build/.
+setup: $(VENV)/.installed
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
-	@for tool in klayout magic netgen; do \
+	@for tool in klayout magic netgen iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---- Typical run, mid code --------------------------------------------------
 # The rows of other corners are also judged against this one run, so the
@@ -57,6 +68,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 rules: layout
 	$(KLAYOUT_PYTHON) layout/check_rules.py build/gds/allpass.gds
+
+# ---- Test logic ---------------------------------------------------------------
+# The self-checking testbench and reset test in Icarus, and the stock flow.
+logic: setup
+	SIGNOFF_DIR=build/logic bash benches/logic/run_logic.sh
+
+flow: setup
+	bash flow/run_flow.sh
 
 # ---- Tests ------------------------------------------------------------------
 pytest: setup
