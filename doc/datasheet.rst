@@ -32,6 +32,29 @@ The topology follows section 5 of "A Quadrature Oscillator Based on a New
 First Order All-Pass Filter Employing Fully Differential Current Feedback
 Operational Amplifier and Quadrature Oscillator".
 
+The macro is built from the blocks below. Each block is one hand-written
+subcircuit in cells/.
+
+.. code-block:: text
+
+                 EN  CODE[4:0]
+                  |     |
+          +-------v-----v-------+   VBP VBCP VBN VBCN, TB T0..T4, CB0..CB4, VREF, VBC
+          |  iref  ->  tdac     |-----------------------------------------------+
+          +---------------------+                                               |
+                                                                                |
+     I  +----------------------- allpass -------------------------+  Q          |
+    +-->| ddcc2 (Vth = I)   X2 --+-- X3   ddcc3 (Vth = VC)        |-----+       |
+    |   |   Z2 --> C1 at VC, returned to a follower slice        |     |       |
+    |   | ddcc1 (Vth = 2 VC - I, X1 = Q) ------------------------->|     |       |
+    |   +----------------------------------------------------------+     |       |
+    |   +---------------------- integrator ------------------------+     |       |
+    +---| ddcc4 (Vth = Q)   X4 --+-- X5   ddcc5 (Vth = VREF)       |<----+       |
+        |   Z5 --> C2 + Rz at I                                    |             |
+        +----------------------------------------------------------+             |
+     I (+ Q/28) --> squarer --> PH0, PH180    Q --> squarer --> PH90, PH270
+
+
 2 Pins
 ======
 
@@ -61,10 +84,57 @@ VDD.
      - output
      - Squared Q and its complement. PH90 rises a quarter period after PH0.
 
-3 Operation
+3 Operating Conditions
+======================
+
+The macro is specified for the conditions below. Every row of section 5 is
+simulated at the four corners that follow them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 105 C
+   * - CODE
+     - 0 to 31, static while EN is high
+   * - PH0 to PH270 load
+     - one sg13g2_inv_1 input and 20 fF of wiring each
+
+The corners are listed below. Resistors and capacitors are at their high
+values at ss_cold (wcs) and at their low values at ff_hot and ss_hot (bcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - ss, passives wcs
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - ff, passives bcs
+     - 1.32 V
+     - 105 C
+   * - ss_hot
+     - ss, passives bcs
+     - 1.08 V
+     - 105 C
+
+4 Operation
 ===========
 
-3.1 Conveyor
+4.1 Conveyor
 ------------
 
 Each ddcc has two PMOS differential pairs (Y1 against Y2, Y3 against the
@@ -81,7 +151,7 @@ current less the Z sink.
 Vth = signal is formed with Y1 = Y2 = Y3 = signal in ddcc2 to ddcc5, so only
 ddcc1, which forms Q = 2 VC - I, sees a differential input.
 
-3.2 Loop
+4.2 Loop
 --------
 
 The all-pass section charges C1 (cap_cmim) from Z2, so VC is a low-pass copy
@@ -95,7 +165,7 @@ and temperature, where a resistor over-compensated at ff, 1.32 V, 105 C with
 slow passives and the loop decayed. The slice's gate sits on a small stack to
 VSS with its own MOS capacitor, so the return does not follow VDD.
 
-3.3 Bias
+4.3 Bias
 --------
 
 iref is a self-biased constant-gm core (K = 8) on rppd, at the followers'
@@ -110,7 +180,7 @@ temperature while the current rises, so VREF stays near 0.19 V at ss_cold,
 the X sinks saturated at the cold end and G below its PMOS cascode at the hot
 end at 1.08 V.
 
-3.4 Squarers
+4.4 Squarers
 ------------
 
 Each squarer compares its input with VREF in a PMOS pair whose NMOS load has
@@ -125,151 +195,44 @@ asymmetry of its input. I's squarer also takes about 1/28 of Q on a fifth
 input device, which delays I's edges by about 3 degrees and cancels the lag
 that Q's odd harmonics and smaller slope give Q's edges.
 
-4 Characteristics
+5 Characteristics
 =================
 
-The all-pass section is simulated from Magic's extraction of its drawn layout
-(parallel units merged by m); every other block from its schematic
-(transistors with junction areas and estimated wire loads), in ngspice. The
-corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and
-capacitors at their high values), ff_hot (ff, 1.32 V, 105 C, low values) and
-ss_hot (ss, 1.08 V, 105 C, low values).
+5.1 Sources of the figures
+--------------------------
 
-The figures of this section come from one whole sign-off run,
-`signoff run signoff/gauq.toml -j 8`, made by .ci/run on a clean clone of
-commit dd95a8a on 2026-12-24. That commit had the mean-referenced squarer and
-a resistor (R1z) in series with C1. The present commit has the duty-locked
-squarer and the follower-slice return of C1, so the tables below and the
-plots do not describe it yet. The worst figures of the present circuit, from
-the CI run of commit 24d72ff, are given in the README's results table; with
-them the amplitude of I is about a fifth larger, the squared spacings at tt,
-ss_cold and ss_hot lie within 86.6 to 93.4 degrees at every code, and the
-squarer's trip error sigma under mismatch is 0.60 mV.
+The all-pass section is simulated from Magic's extraction of its drawn layout,
+with its identical parallel units merged by m (`make extract`). Every other
+block is simulated from its schematic, with junction areas and estimated wire
+loads, in ngspice. The model's figures come from Icarus. The test logic's
+timing comes from the kit's stock OpenROAD flow at its slow and fast Liberty
+corners.
 
-4.1 Oscillator
---------------
+The figures of this section come from two whole sign-off runs made on commit
+3efe68e on 2026-12-25 with the release bars applied:
+`signoff run signoff/gauq.toml --release -j 8` and
+`signoff run signoff/allpass.toml --release -j 8`. The circuits, benches,
+model and logic of the present commit are the same as in those runs. The
+first ended SIGNOFF FAIL, because the release bars fail every open item of
+signoff/pending, and the second SIGNOFF PASS.
 
-The table below gives the osc bench at the lowest, middle and top code. The
-spacing and duty columns give the least and greatest of the four spacings and
-of the two duty cycles.
+5.2 Results
+-----------
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
 
-   * - Corner
-     - CODE
-     - f (MHz)
-     - Quadrature error (deg)
-     - Spacing (deg)
-     - Duty (%)
-     - Amplitude of I (mV)
-     - Supply power (uW)
-   * - tt
-     - 0
-     - 1.72
-     - 0.61
-     - 83.4 to 96.1
-     - 50.1 to 52.1
-     - 55.4
-     - 212
-   * - tt
-     - 16
-     - 5.45
-     - 0.35
-     - 84.8 to 100.2
-     - 48.5 to 52.2
-     - 76.4
-     - 236
-   * - tt
-     - 31
-     - 9.20
-     - 0.25
-     - 86.3 to 96.3
-     - 49.1 to 51.0
-     - 60.9
-     - 257
-   * - ss_cold
-     - 0
-     - 1.14
-     - 0.78
-     - 83.2 to 95.6
-     - 50.3 to 52.0
-     - 40.9
-     - 119
-   * - ss_cold
-     - 16
-     - 3.69
-     - 0.66
-     - 83.8 to 99.6
-     - 48.9 to 52.4
-     - 55.3
-     - 131
-   * - ss_cold
-     - 31
-     - 6.18
-     - 0.24
-     - 84.3 to 96.1
-     - 49.7 to 51.5
-     - 46.2
-     - 142
-   * - ff_hot
-     - 0
-     - 2.84
-     - 0.32
-     - 84.5 to 96.2
-     - 49.8 to 52.0
-     - 72.8
-     - 359
-   * - ff_hot
-     - 16
-     - 7.70
-     - 0.36
-     - 84.8 to 100.8
-     - 48.4 to 52.5
-     - 110.7
-     - 400
-   * - ff_hot
-     - 31
-     - 12.63
-     - 1.12
-     - 86.5 to 99.0
-     - 48.0 to 51.4
-     - 96.5
-     - 438
-   * - ss_hot
-     - 0
-     - 2.03
-     - 0.67
-     - 84.2 to 94.6
-     - 50.3 to 51.6
-     - 60.4
-     - 244
-   * - ss_hot
-     - 16
-     - 6.02
-     - 0.31
-     - 83.8 to 97.8
-     - 49.4 to 51.7
-     - 102.7
-     - 271
-   * - ss_hot
-     - 31
-     - 9.46
-     - 0.52
-     - 85.9 to 96.4
-     - 49.1 to 50.7
-     - 107.9
-     - 296
+The codes cover 3 to 6 MHz at every corner: the lowest code gives 2.55 MHz at
+ff_hot and the top code 6.10 MHz at ss_cold (osc bench). Six osc runs (ss_cold codes 4,
+11, 15, 23 and 29, tt code 28) and four of the 30 mismatch samples found no
+operating point, so quadrature, spacing and spacing_mismatch have no verdict
+there. Supply power at tt, code 16 is 256 uW against 600 uW. No jitter figure
+is given: no .noise estimate of it has been made.
 
-The codes cover 3 to 6 MHz at every corner: the lowest code gives 2.84 MHz
-at ff_hot and the top code 6.18 MHz at ss_cold. The analog quadrature error is
-at most 1.13 degrees over 127 of the 128 runs; the osc run at ss_cold, code 24
-gave no figure, because its operating point did not converge. The squared
-spacings reach 80.96 to 103.5 degrees (222 of 508 values outside 85 to 95, at
-every corner): the squarers switch at the mean of I and Q, and their duty and
-delay errors are not removed (section 5).
+5.3 Plots
+---------
 
-The two plots below come from the same run (drawn by doc/plots/make_plots.py).
+The plots below come from the same run (doc/plots/make_plots.py) and from the
+drawn section (doc/plots/make_layout_png.py).
 
 .. figure:: plots/frequency_vs_code.png
 
@@ -279,79 +242,369 @@ The two plots below come from the same run (drawn by doc/plots/make_plots.py).
 
    I, Q and the four phases at tt, code 16
 
-4.2 Other benches
------------------
+.. figure:: plots/startup_tt_code0.png
+
+   EN and the four phases after EN, tt, code 0 (startup bench)
+
+.. figure:: plots/spectrum_tt_code16.png
+
+   Spectrum of I at tt, code 16 (spectrum bench)
+
+.. figure:: plots/allpass_layout.png
+
+   The drawn all-pass section
+
+6 Real-Number Model
+===================
+
+6.1 Design
+----------
+
+gauq_model (model/gauq_model.sv) has the ports of gauq, with VDD and VSS as
+real inputs, and steps the loop in real numbers at a fixed step. Voltages are
+taken from VREF. The follower pairs p1 and p2 are tables of current against
+voltage from DC sweeps of the conveyors, scaled to unit slope. Without tables
+each is VSAT tanh(v / VSAT).
+
+.. code-block:: text
+
+   TAUD1 dz1/dt = p1(I - VC) - z1          tau1 dc1/dt = z1 - LOSS1 VC
+   VC = c1 + TAUZ1 / tau1 z1
+   TAUC dQ/dt   = GAIN_Q (2 VC - I) - Q
+   TAUD2 dz2/dt = p2(Q) - z2               tau2 dc2/dt = -z2 - LOSS2 I
+   I = c2 - TAUZ2 / tau2 z2
+   tau1, tau2 scale with 1 / (N0 + CODE)
+
+Each squarer switches at the mean of its input, as its duty loop holds it,
+and its edges follow the crossing by SQ_DELAY. I's squarer takes AUX_SHARE of
+Q. After EN rises the loop waits BIAS_NS and grows from SEED_V. While EN is
+low, or VDD - VSS is below VDD_MIN, every phase is low.
+
+The parameters are listed below. The defaults are the model bench's values at
+tt, code 16, with which the model runs at 5.13 MHz and 90 mV at code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - TAU1_NS, TAU2_NS
+     - 23.26, 21.42
+     - Time constants of the all-pass core and the integrator at CODE_REF
+   * - CODE_REF, N0
+     - 16, 6
+     - Code at which they are given, and the base slice in units
+   * - LOSS1, LOSS2
+     - 0.0148, 0.0474
+     - DC losses of the two sections
+   * - TAUD1_NS, TAUZ1_NS, TAUD2_NS, TAUZ2_NS
+     - 0, 1.02, 2.19, 0
+     - Net lag or lead of each section's Z path
+   * - GAIN_Q, TAUC_NS
+     - 0.945, 2.96
+     - Gain and lag of ddcc1, which forms Q
+   * - PAIR1_TABLE, PAIR2_TABLE, PAIR1_SPAN, PAIR2_SPAN
+     - none, 1, 1
+     - Follower pair tables and their spans
+   * - VSAT1_V, VSAT2_V
+     - 0.0605, 0.0695
+     - Pair limits where no table is given
+   * - SQ_DELAY_NS, AUX_SHARE
+     - 9.2, 0.036
+     - Squarer delay and I's share of Q
+   * - BIAS_NS, SEED_V, VDD_MIN, STEP_NS
+     - 1400, 0.02, 1.0, 0.1
+     - Start-up and the time step
+
+6.2 Parameters from block runs
+------------------------------
+
+The model bench (benches/model/run_model.sh) derives the parameters at each
+corner and code from the runs below (model/derive_params.py), runs the model
+in Icarus (benches/model/model_tb.sv), and compares it with a transistor run
+of the whole macro at the same code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Gives
+   * - AC of the drawn all-pass section, driven at I and loaded as in the loop
+     - blocks.sp
+     - tau1, LOSS1, the Z path's lag or lead, and the small-signal GAIN_Q and
+       TAUC, fitted an octave each side of 0.85 f90
+   * - AC of the integrator, driven at Q and loaded as in the loop
+     - blocks.sp
+     - tau2, LOSS2 and its Z path's lag or lead
+   * - DC sweeps of both follower pairs over VREF +/- 0.2 V
+     - blocks.sp
+     - The pair tables
+   * - Transients of both sections, first on a sine whose amplitude follows
+       kT/q, then on the mean and three harmonics of the model's own loop
+     - sections_tran.sp
+     - The tables' spans, and GAIN_Q, TAUC and the integrator's lag at large
+       signal, set so that the model's sections give the transistors'
+       fundamental on the same drive
+   * - Transient of one squarer on a sine about VREF
+     - squarer_delay.sp
+     - SQ_DELAY
+   * - The whole macro kicked to the model's amplitude and run until its
+       envelope moves by less than 0.3 % a cycle
+     - osc_settled.sp
+     - The transistors' frequency and amplitude
+
+6.3 Agreement
+-------------
+
+The table below gives the model bench of the gauq run of section 5.1. The locked
+row model_agreement holds the frequency error to 3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CODE
+     - Transistors (MHz, mV)
+     - Model (MHz, mV)
+     - Frequency error (%)
+     - Amplitude error (%)
+   * - tt
+     - 0
+     - 1.533, 80.8
+     - 1.429, 96.6
+     - 6.75
+     - 19.5
+   * - tt
+     - 16
+     - 5.021, 92.4
+     - 4.925, 100.4
+     - 1.91
+     - 8.6
+   * - tt
+     - 31
+     - 8.473, 80.8
+     - 8.341, 89.8
+     - 1.56
+     - 11.0
+   * - ss_cold
+     - 0
+     - 1.019, 59.3
+     - 0.932, 74.5
+     - 8.57
+     - 25.5
+   * - ss_cold
+     - 16
+     - 3.504, 60.2
+     - 3.414, 66.3
+     - 2.58
+     - 10.0
+   * - ss_cold
+     - 31
+     - 6.147, 41.6
+     - 5.816, 55.9
+     - 5.39
+     - 34.2
+   * - ff_hot
+     - 0
+     - 2.548, 104.1
+     - 2.431, 118.4
+     - 4.58
+     - 13.7
+   * - ff_hot
+     - 16
+     - 6.911, 138.7
+     - 6.771, 152.5
+     - 2.02
+     - 9.9
+   * - ff_hot
+     - 31
+     - 10.913, 139.3
+     - 11.396, 138.9
+     - 4.43
+     - 0.3
+   * - ss_hot
+     - 0
+     - 1.842, 89.2
+     - 1.729, 107.1
+     - 6.11
+     - 20.0
+   * - ss_hot
+     - 16
+     - 5.604, 119.0
+     - 5.452, 130.8
+     - 2.71
+     - 9.9
+   * - ss_hot
+     - 31
+     - 8.831, 124.1
+     - 8.737, 135.0
+     - 1.06
+     - 8.8
+
+Six of the twelve runs meet 3 %. The model's amplitude is too large at every
+point but one, and at code 0 by enough to miss the row at every corner. The
+design note "Model Agreement" gives the attempts and what was found: the
+transistor sections, driven apart from the loop, do not give the loop back
+exactly (at ss_cold, code 0 the all-pass section lags 4 degrees more alone than
+in the loop). A planted slip in the top level (Q's estimated wire load typed
+as 150 fF) moves the transistors' frequency by 9.3 % at tt, code 16, which
+the block runs cannot see, and fails the row.
+
+7 Test Mode
+===========
+
+7.1 Design
+----------
+
+The production test logic gauq_test (rtl/gauq_test.sv) counts the rising
+edges of PH0 over a window of the reference clock clk_ref and checks the phase
+order on both PH0 edges. The window gate crosses into the PH0 domain, and the
+results cross back into the clk_ref domain, through two-stage synchronisers.
+While test_en is low, every result and all PH0-clocked state are cleared
+asynchronously, and each rise of test_en starts a new run.
+
+The block has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref
+     - input
+     - Reference clock. It times the window and the capture of the results.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - test_en
+     - input
+     - High runs the test. Low clears every result and all PH0-clocked state.
+   * - ph0, ph90
+     - input
+     - PH0 and PH90 of the macro
+   * - lim_lo[11:0], lim_hi[11:0]
+     - input
+     - Count limits, static during a run. A lim_lo of 0 is taken as 1.
+   * - done
+     - output
+     - High once the results of the run are valid
+   * - pass
+     - output
+     - Verdict of the run, valid while done is high
+   * - count[11:0]
+     - output
+     - PH0 rising edges in the window, at most 4095, valid while done is high
+
+Two parameters are set at synthesis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Description
+   * - WINDOW
+     - 2000
+     - clk_ref cycles the window is open
+   * - SETTLE
+     - 160
+     - clk_ref cycles from the close of the window to the capture of the results
+
+7.2 Operation
+-------------
+
+The window opens on the third clk_ref rise after test_en rises and stays open
+for WINDOW cycles, so count is f(PH0) WINDOW / f(clk_ref) to within one count.
+At 20 MHz the window is 100 us and one count is 10 kHz. At every PH0 rise in
+the window PH90 must be low, and at every PH0 fall it must be high. The PH0
+domain holds the flags below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flag
+     - Set when
+   * - rise checked, fall checked
+     - a PH0 rise or fall was checked in the window
+   * - rise error
+     - PH90 was high at a PH0 rise
+   * - fall error
+     - PH90 was low at a PH0 fall
+   * - overflow
+     - a PH0 rise arrived at count 4095. It stays set for the run.
+
+pass is high only if both kinds of check ran, no error or overflow is set, and
+max(lim_lo, 1) <= count <= lim_hi. A saturated count therefore fails even with
+lim_hi = 4095, and a run with PH0 stopped fails with count 0, also right after
+a passing run.
+
+7.3 Timing
+----------
+
+The window must not saturate the count, which needs
+f(clk_ref) > f(PH0) WINDOW / 4095. The PH0-domain results are static two PH0
+periods after the window closes and are sampled SETTLE - 1 clk_ref cycles
+after it closes, so with one PH0 period of margin
+f(PH0) >= 3 f(clk_ref) / (SETTLE - 1). The flow times clk_ref up to 50 MHz.
+The clk_ref ranges for the default parameters follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PH0 range
+     - clk_ref range
+   * - 3 to 6 MHz (specified)
+     - 2.9 to 50 MHz
+   * - 1.05 to 10.9 MHz (every code and corner, osc bench)
+     - 5.4 to 50 MHz
+
+The self-checking testbench (benches/logic/gauq_test_tb.sv) runs gauq_test
+around gauq_model at clk_ref = 20 MHz: a nominal pass at codes 0, 16 and 31,
+the limits at their ends, PH90 stuck low and stuck high, reversed phase order,
+a dead oscillator with lim_lo = 0, a count past the top with lim_hi = 4095, and
+a passing run followed by one with PH0 stopped. In the gauq run of section 5.1 it
+gave logic_bench 0 failed checks, and the reset test
+(benches/logic/gauq_test_reset_tb.sv) gave logic_reset 0 unknown output bits.
+Other clk_ref rates were not simulated.
+
+7.4 Layout
+----------
+
+flow/run_flow.sh takes gauq_test through the kit's stock OpenROAD flow for
+ihp-sg13g2 (flow/config.mk), with clk_ref at 50 MHz, PH0 at 25 MHz (twice
+its fastest running frequency) and a 5 % derate (flow/constraint.sdc). The
+gauq run of section 5.1 gave the figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - ss_hot
-   * - Largest harmonic of I, code 16 (dBc)
-     - -27.0
-     - -27.9
-     - -25.4
-     - not run
-   * - Phases valid after EN, codes 0 and 31
-     - no valid run
-     - no valid run
-     - no valid run
-     - no valid run
-   * - Conveyor loop phase margin, code 0 / 31 (deg)
-     - 66.4 / 69.9
-     - 66.3 / 69.3
-     - 65.8 / 70.0
-     - 67.8 / 71.5
-   * - Replica tracking error spread (mV)
-     - 3.7
-     - 2.4
-     - 6.0
-     - 6.6
-   * - Bias settling after EN (us)
-     - 1.03
-     - 1.36
-     - 0.82
-     - 1.07
+     - Value
+     - Limit
+   * - Setup slack, slow and fast corners
+     - 7.82 ns
+     - at least 0
+   * - Hold slack, slow and fast corners
+     - 0.099 ns
+     - at least 0
+   * - Routing violations after detailed routing
+     - 0
+     - 0
 
-4.3 Mismatch
-------------
-
-In 30 fixed-seed mismatch samples at tt, code 16, two samples gave no whole
-cycle and one decayed at 6.7 %/cycle (Z mirror mismatch, review finding R13);
-the squarer switching point spread with a sigma of 18.0 mV (29 of 30 samples
-of the squarer bench). Neither row is met.
-
-5 Verification Status
+8 Verification Status
 =====================
 
 The benches and rows are listed in signoff/gauq.toml and signoff/allpass.toml,
-and everything that is not met or not built stands in signoff/pending. The
-drawn all-pass section passes its own sign-off (DRC, LVS, extraction,
-allpass_top and allpass_supply). In the CI run of commit 24d72ff the squared
-spacing misses by up to 0.7 degree at ff_hot's low codes, where the duty loop
-settles with PH0 at 48.8 %, and function_corners misses at ff_hot. Not met
-either: six osc runs and four mismatch samples without an operating point,
-the spacing under mismatch (the squarers' delay changes with mismatch), two
-startup runs, the squarer's delay, settling at ff_hot and skew, the Z mirror
-matching, the conveyor's saturation margins at ss_hot, the amplitude windows,
-the harmonics at ff_hot and the envelope growth at ss_cold, code 31. The
-crossings and recovery runs have not been repeated with the present circuit.
-The real-number model, the test-mode logic and its flow are not built yet.
-
-6 Test Mode (planned)
-=====================
-
-The production test logic gauq_test is not built yet. It will count PH0
-rising edges over a window of the reference clock, check on both PH0 edges
-that PH90 has the level a leading I gives, and report pass or fail against
-the limit pins. Two rules from the review of the plan are part of its
-description:
-
-* While test_en is low, every result and all PH0-clocked state are cleared
-  asynchronously, and each rise of test_en starts a new run. A run with PH0
-  stopped then fails even after a passing run.
-* An edge that arrives at count 4095 sets a sticky overflow flag, which forces
-  pass low, so a saturated count cannot pass with lim_hi = 4095.
+and everything that is not met stands in signoff/pending. The drawn all-pass
+section passes its own sign-off (DRC, LVS, extraction, allpass_top and
+allpass_supply). Not met in the gauq run of section 5.1: the model's agreement at
+code 0 and at the top code at ss_cold and ff_hot, six osc runs, four mismatch
+samples and two startup runs without an operating point, the spacing under
+mismatch, function_corners at ff_hot, the squarer's delay, settling and skew,
+the Z mirror matching, the conveyor's saturation margins at ss_hot, the
+amplitude windows, the harmonics at ff_hot and the envelope growth at ss_cold,
+code 31. The crossings and recovery runs have not been repeated with the
+present circuit.

@@ -97,14 +97,17 @@ built yet and the item stands in signoff/pending.
      - serious
      - The model takes each follower pair's current from a DC sweep at the
        corner and code.
-     - model_agreement at codes 0, 16 and 31 (to come)
+     - model_agreement at codes 0, 16 and 31, with the amplitude error
+       printed beside it (present, failing at 6 of 12 runs, note "Model
+       Agreement")
    * - R9
      - The test logic passes with PH90 stuck, passes a dead oscillator with
        lim_lo = 0, and a wrapping count can land inside the limits.
      - moderate
      - PH90 checked on both PH0 edges, each kind of check must have run,
        count at least max(lim_lo, 1), saturating count.
-     - logic bench cases (to come)
+     - logic bench cases: PH90 stuck low and high, reversed order, a dead
+       oscillator with lim_lo = 0, limits at their ends (present)
    * - R10
      - 96 quadrature runs, 30 samples and the start-up runs at 1 to 2
        minutes each exceed the 30-minute CI aim.
@@ -118,7 +121,8 @@ built yet and the item stands in signoff/pending.
      - moderate
      - The model fault is any top-level slip that moves the transistors'
        frequency by more than 3 % while the loop runs.
-     - the model [[fault]] entry (to come)
+     - the model [[fault]] entry: Q's wire load typed as 150 fF, 9.3 %
+       slower at tt, code 16 (present)
    * - R12
      - Gate-switched follower slices change the load on G from 55 to 86
        units over the code, so the replica loop's delay and the loop's
@@ -265,11 +269,12 @@ built yet and the item stands in signoff/pending.
      - test_en low clears every result and all PH0-clocked state
        asynchronously, and its rise starts a new run.
      - logic bench case: a passing run followed by one with PH0 stopped
-       (to come)
+       (present)
    * - T2
      - A saturated edge count passes when lim_hi is 4095, so a part 50 %
        fast passes.
      - serious
      - A sticky overflow flag, set by an edge at count 4095, forces pass
        low.
-     - logic bench case with lim_hi = 4095 (to come)
+     - logic bench case with lim_hi = 4095 and a window that passes 4095
+       edges (present)

@@ -2,21 +2,7 @@
 # ----------------------------------------------------------------------------
 # derive_params.py  Model parameters from the block runs
 # ----------------------------------------------------------------------------
-"""Turn the model bench's block runs into parameters of gauq_model.
-
-Small signal, each section is fitted over an octave each side of the
-calibration frequency: the all-pass core as (1 - H)/H with H = VC/I, and the
-integrator as -Q/I, each written LOSS + s tau (1 + s tau_x), where tau_x is
-the Z path's net lag (TAUD) or, negative, a lead (TAUZ). The output conveyor
-is Q/(2 VC - I) = GAIN_Q/(1 + s TAUC) at the calibration frequency. The
-follower pair sweeps give the model's tables at unit slope.
-
-Large signal, both sections are run on transistors with a drive of a mean
-and three harmonics, first a sine at an amplitude that follows kT/q, then
-the waveforms that the model's own loop settles to. The pair tables' spans,
-GAIN_Q, TAUC and the integrator's net lag are set in turn so that the
-model's sections give the transistors' fundamental on the same drive.
-"""
+"""Parameters of gauq_model from the model bench's block runs."""
 
 import argparse
 import math
@@ -275,6 +261,11 @@ def net_lag(p, tau_x_ns):
     taud, tauz = lag_and_lead(tau_x_ns)
     return dict(p, TAUD2_NS=taud, TAUZ2_NS=tauz)
 
+
+# The small-signal fits leave the model's amplitude, and with it the
+# frequency, to the pairs' compression, which a DC table alone gets wrong at
+# the running frequency. The large-signal knobs are therefore set so that the
+# model's sections give the transistors' fundamental on the same drive.
 
 def calibrate(p, sections, drive_set, volts, scaled1, scaled2, spans=None):
     """Spans, GAIN_Q, TAUC and net lag that match the section runs.

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # make_plots.py  Datasheet plots from a sign-off run
 # ----------------------------------------------------------------------------
-# Reads spec/values.csv and the osc record at tt, code 16, of a whole
+# Reads the osc, startup and spectrum records of a whole
 # `signoff run signoff/gauq.toml` (build/signoff/gauq, or the run folder given
 # as the argument), and writes the PNGs beside this file. Needs matplotlib,
 # which the tests do not.
@@ -78,6 +78,45 @@ def plot_waveforms():
     figure.savefig(OUT / "waveforms_tt_code16.png", dpi=80)
 
 
+def plot_startup():
+    data = np.loadtxt(SPEC / "startup/tt_code_0/startup.dat", skiprows=1)
+    time = data[:, 0] * 1e6
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for offset, (column, name) in enumerate(zip(range(1, 6), ("EN", "PH0", "PH90", "PH180", "PH270"))):
+        axes.plot(time, data[:, column] + 1.5 * (4 - offset), linewidth=0.6)
+    axes.set_yticks([0.6 + 1.5 * k for k in range(5)], ["PH270", "PH180", "PH90", "PH0", "EN"])
+    axes.set_xlabel("time (us)")
+    axes.set_title("Start-up after EN, tt, code 0")
+    axes.grid(True)
+    figure.tight_layout()
+    figure.savefig(OUT / "startup_tt_code0.png", dpi=80)
+
+
+def plot_spectrum():
+    data = np.loadtxt(SPEC / "spectrum/tt_code_16/spectrum.dat", skiprows=1)
+    time, signal = data[:, 0], data[:, 1]
+    grid = np.linspace(time[0], time[-1], 2 ** 14)
+    values = np.interp(grid, time, signal)
+    values = (values - values.mean()) * np.hanning(len(values))
+    magnitude = np.abs(np.fft.rfft(values))
+    freqs = np.fft.rfftfreq(len(values), grid[1] - grid[0]) * 1e-6
+    level = 20 * np.log10(magnitude / magnitude.max() + 1e-12)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(freqs, level, linewidth=0.8)
+    axes.set_xlim(0, 40)
+    axes.set_ylim(-90, 5)
+    axes.axhline(-25, color="0.5", linestyle="--", label="-25 dBc")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBc")
+    axes.set_title("Spectrum of I, tt, code 16, Hann window")
+    axes.grid(True)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "spectrum_tt_code16.png", dpi=80)
+
+
 if __name__ == "__main__":
     plot_frequency(frequency_by_code())
     plot_waveforms()
+    plot_startup()
+    plot_spectrum()

@@ -25,53 +25,59 @@ The design is described in the datasheet, GAUQ Quadrature Clock Macro. The findi
 
 ## Results
 
-The all-pass section is simulated from Magic's extraction of its drawn layout, with its parallel units merged by m (`make extract`); every other block is simulated from its schematic (transistors with junction areas and estimated wire loads). The model and the test logic are not built yet.
+The all-pass section is simulated from Magic's extraction of its drawn layout, with its parallel units merged by m (`make extract`); every other block is simulated from its schematic (transistors with junction areas and estimated wire loads). The model runs in Icarus, and the test logic's timing comes from the kit's stock OpenROAD flow.
 
-The table below gives the worst value of each locked row over the corners (tt, ss_cold, ff_hot, ss_hot) and codes it covers, from the whole sign-off run that .ci/run made on a clean clone of commit 24d72ff on 2026-12-25 (`signoff run signoff/gauq.toml -j 8`). The benches and cells of the present commit are the same as in that run. Its last line was SIGNOFF FAIL, because six osc runs lost their operating point (ss_cold codes 4, 11, 15, 23 and 29, tt code 28) and left the quadrature row without those figures, and the squarer offset row, then listed as open, was met; signoff/pending now lists the one and not the other.
+The table below follows section 5 of the datasheet, GAUQ Quadrature Clock Macro. It gives the worst value of each locked row over the corners (tt, ss_cold, ff_hot, ss_hot) and codes it covers, from two whole sign-off runs with the release bars on commit 3efe68e on 2026-12-25 (`signoff run signoff/gauq.toml --release -j 8`, SIGNOFF FAIL because the release bars fail every open item; `signoff run signoff/allpass.toml --release -j 8`, SIGNOFF PASS). The circuits, benches, model and logic of the present commit are the same as in those runs.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt: frequency at tt, code 16 | 3 to 6 MHz | 5.02 MHz | tt | met |
 | function_corners: valid cycles, code 16 | at least 8 | 1 | ff_hot (tt 9, ss_cold 10, ss_hot 10) | missed at ff_hot |
-| tune_low: code 0 | at most 3 MHz | 2.55 MHz | ff_hot | met (extracted section) |
-| tune_high: code 31 | at least 6 MHz | 6.10 MHz | ss_cold | met (extracted section) |
+| tune_low: code 0 | at most 3 MHz | 2.55 MHz | ff_hot | met |
+| tune_high: code 31 | at least 6 MHz | 6.10 MHz | ss_cold | met |
 | quadrature, every code | at most 3 deg | 1.65 deg over 122 of 128 runs | ff_hot, code 31 | six runs without an operating point |
-| spacing, every code | 85 to 95 deg | 95.67 deg (8 of 488 values outside) | ff_hot, codes 0 to 10 | missed at ff_hot; tt, ss_cold and ss_hot within 86.6 to 93.4 deg |
-| spacing_mismatch, 30 samples | 85 to 95 deg | 40.5 to 139.1 deg (9 of 26 samples within) | tt, code 16 | missed; four samples without an operating point |
+| spacing, every code | 85 to 95 deg | 95.67 deg (8 of 488 values outside) | ff_hot, code 2 | missed at ff_hot |
+| spacing_mismatch, 30 samples | 85 to 95 deg | 40.5 deg (48 of 104 values outside) | tt, code 16, sample 17 | missed; four samples without an operating point |
 | harmonics, code 16 | at most -25 dBc | -25.51 dBc | tt | met |
-| startup, codes 0 and 31 | at most 20 us | 1.9 to 7.3 us in six runs | every corner | missed: ss_cold code 31 and ff_hot code 0 gave no figure |
+| startup, codes 0 and 31 | at most 20 us | 7.29 us in six runs | ff_hot, code 31 | ss_cold code 31 and ff_hot code 0 gave no figure |
 | power, code 16 | at most 600 uW | 256 uW | tt | met |
-| model_agreement | at most 3 % | not built | | open |
-| duty (stretch), every code | 48 to 52 % | 48.82 and 50.96 % | ff_hot, codes 2 and 0 | met where measured |
+| model_agreement, codes 0, 16, 31 | at most 3 % | 8.57 % (6 of 12 outside) | ss_cold, code 0 | missed at code 0 and at the top code at ss_cold and ff_hot |
+| duty (stretch), every code | 48 to 52 % | 48.8 % | ff_hot | met where measured |
 | ddcc_stability, codes 0 and 31 | at least 60 deg | 65.8 deg | ff_hot, code 0 | met |
 | bias_startup | at most 5 us | 1.36 us | ss_cold | met |
-| logic and flow rows | | not built | | open |
+| logic_bench | 0 failed checks | 0 | | met |
+| logic_reset | 0 unknown outputs | 0 | | met |
+| flow_setup, flow_hold | at least 0 ns | 7.82 ns, 0.099 ns | slow and fast corners | met |
+| flow_routing | 0 violations | 0 | | met |
+| allpass_top (drawn section) | at least 6 MHz | 6.51 MHz | ss_cold | met |
 
-Of the rows of the project's own, the conveyor's input range, fold sinks, followers, Z headroom and tracking, the harmonics at ss_cold, and the squarer's trip error under mismatch (sigma 0.60 mV against 0.9), duty (-0.06 % worst), and duty-loop phase margin (62.3 degrees worst) are met. The saturation margins at ss_hot, the amplitude windows, Z mirror matching, the harmonics at ff_hot (-24.40 dBc against -25), the squarer's delay (7.2 to 11.6 ns against 5), its settling at ff_hot (6.59 us against 5) and skew under mismatch, and the envelope growth at ss_cold, code 31 (-1.02 %/cycle after the kick) and under mismatch are not. The drawn section's rows, allpass_top and allpass_supply, are met in signoff/allpass.toml (SIGNOFF PASS in the same CI run).
-
-The whole list of figures, for every code and corner, is written by each run to build/signoff/gauq/spec/table.md. What is not met stands in signoff/pending, which CI prints. The crossings of the specified ranges and the changes of state (code, EN, supply ramp) are recorded in GAUQ Crossings and Changes of State.
+The planted iref and logic faults are caught. The model fault (Q's wire load typed as 150 fF) moves the six runs that meet 3 % to 4.9 to 9.3 %, but signoff counts no catch while model_agreement misses without it, so it stands in signoff/pending. Every row at every corner, with its margin, is in section 5 of the datasheet (doc/results.rst, generated by doc/make_results.py), and the whole list of figures of a run is written to build/signoff/gauq/spec/table.md. What is not met stands in signoff/pending, which CI prints. The crossings of the specified ranges and the changes of state (code, EN, supply ramp) are recorded in GAUQ Crossings and Changes of State; they were not repeated with the present circuit.
 
 ## Tools
 
-The project needs these tools, which the `chip` machines of this workplace carry:
+The project needs the tools below.
 
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off command. It runs every bench at every corner and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | Circuit simulation, with the kit's OSDI models |
-| IHP SG13G2 PDK in `$PDK_ROOT` | Models, standard cells |
+| IHP SG13G2 PDK in `$PDK_ROOT` | Models, standard cells, Liberty |
 | KLayout 0.30 with its Python module | Draws the all-pass section from the kit's PCells and runs the project's own rule check |
 | Magic and Netgen | Extraction and LVS of the drawn section, run by `signoff` |
-| Python 3 with numpy, pytest and klayout | Waveform measurements, the rule check and their tests (installed by `make setup`) |
+| Icarus Verilog 13 | The real-number model and the test logic's testbench and reset test |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | The test logic through the kit's stock flow |
+| Python 3 with venv, numpy, pytest and klayout | Waveform measurements, the model's parameters, the rule check and their tests (installed into build/venv by `make setup`) |
 
 ## Use
 
-Two commands do all the set-up on a fresh machine and run from the project's root:
+Each command below does its own set-up on a fresh machine and runs from the project's root.
 
 | Command | What it does |
 |---|---|
 | `make osc` | Runs the macro at typical, code 16, and prints its frequency, the four phase spacings, the quadrature error and the supply power |
-| `make test` | Runs the measurement and rule-check tests, draws the all-pass section (`make layout`), extracts it with Magic and merges its parallel units (`make extract`), measures LU.b and the wide-line spacing on it (`make rules`), then `signoff run` whole on every configuration in signoff/ (allpass.toml, gauq.toml), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
+| `make logic` | Runs the test logic's self-checking testbench around the model and its reset test in Icarus |
+| `make flow` | Takes the test logic through the stock OpenROAD flow and prints its slack and routing figures |
+| `make test` | Runs the measurement, model and rule-check tests, draws the all-pass section (`make layout`), extracts it with Magic and merges its parallel units (`make extract`), measures LU.b and the wide-line spacing on it (`make rules`), then `signoff run` whole on every configuration in signoff/ (allpass.toml, gauq.toml), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs this through .ci/run. |
 
 Two longer runs are kept out of CI; their tables are recorded in GAUQ Crossings and Changes of State:
 
@@ -80,7 +86,7 @@ Two longer runs are kept out of CI; their tables are recorded in GAUQ Crossings 
 | `make crossings` | The shortest bench of each block at the crossings of the specified ranges (benches/crossings.toml), table in build/crossings.md |
 | `make recovery` | The macro after a code change, a 1 us low pulse on EN and a 100 us supply ramp at the four corners (benches/recovery.toml), table in build/recovery.md |
 
-One bench at one corner can be run while designing with `signoff sim signoff/gauq.toml BENCH --corner tt --samples 0 --at code=16`.
+One bench at one corner can be run while designing with `signoff sim signoff/gauq.toml BENCH --corner tt --samples 0 --at code=16`. The model with the parameters of one corner and code is run by the bench `model`, whose run folder keeps them (model_params.args).
 
 ## CI time
 
@@ -93,8 +99,11 @@ The gauq run holds 158 osc runs (32 codes at four corners and 30 mismatch sample
 | Path | Contents |
 |---|---|
 | cells/ | One hand-written subcircuit a block: ddcc, allpass, iref, tdac, squarer, gauq |
+| model/ | gauq_model.sv, the real-number model; derive_params.py, its parameters from the block runs; compare.py, the agreement figures |
+| rtl/ | gauq_test.sv, the production test logic |
+| flow/ | The stock OpenROAD flow's configuration, constraints and run_flow.sh |
 | layout/ | allpass.py, the KLayout script that draws the all-pass section; merge_parallel.py, which writes Magic's extraction of it with each group of parallel units as one transistor with m (`make extract`); check_rules.py, the LU.b and wide-line spacing check |
-| benches/ | ngspice decks, the waveform measurements in benches/measure/, and the configurations of the runs outside CI (crossings.toml, recovery.toml), and gauq_cells.toml, the netlists that these and signoff/gauq.toml include |
+| benches/ | ngspice decks, the waveform measurements in benches/measure/, the model bench (benches/model/), the logic testbench and reset test (benches/logic/), the configurations of the runs outside CI (crossings.toml, recovery.toml), and gauq_cells.toml, the netlists that these and signoff/gauq.toml include |
 | signoff/ | gauq.toml and allpass.toml, the locked limits gauq.limits.toml and allpass.limits.toml (unchanged copies) and the open list pending |
-| tests/ | Tests of the measurements, the rule check and the merge script, their inputs (tests/cases/), the planted faults (tests/faults/) and the sign-off script |
-| doc/ | Datasheet, design review findings, the crossings and changes of state, design notes (doc/notes/) and plots with their generators (doc/plots/) |
+| tests/ | Tests of the measurements, the model's parameter code, the rule check and the merge script, their inputs (tests/cases/), the planted faults (tests/faults/) and the sign-off script |
+| doc/ | Datasheet, design review findings, the crossings and changes of state, design notes (doc/notes/), plots with their generators (doc/plots/) and the results table with its generator |
