@@ -19,13 +19,20 @@ Each attempt was run with the model bench at the corners and codes named (signof
 | 5 | Attempt 4 without VD, calibrated twice, the second time on the mean and three harmonics of the model's own loop | tt, codes 0, 16, 31: 2.1, 1.5, 2.1 %; ss_cold 0: 9.0 %; ss_cold 31: the model settled at 2.5 MHz and 202 mV, because the span fitted at 43 mV is not defined |
 | 6 | Attempt 5 with the spans kept from the first calibration and the transistor run taken on until its envelope settles (osc_settled.sp) | 6 of 12 within 3 % (1.1 to 2.7 %); code 0 at every corner 4.6 to 8.6 % slow, ss_cold 31 5.4 %, ff_hot 31 4.4 % |
 
-Attempt 6 is in the project. A third calibration on the model's waveforms (tt 0 and 16, ss_cold 0 and 31, ff_hot 0) moved no figure closer.
+Attempt 6 is in the project; its figures in the release run of commit 3efe68e are in the datasheet, section 6.3. A third calibration on the model's waveforms (tt 0 and 16, ss_cold 0 and 31, ff_hot 0) moved no figure closer. Two more cuts were run at all twelve points and not adopted:
+
+| Attempt | Model | Result |
+|---|---|---|
+| 7 | Attempt 6 with a bias of its own for each section in the section runs (sections_tran.sp), so each bias carries the ripple of the loop's five conveyors, as in the macro | code 0: 3.3 to 4.3 % at every corner (was 4.6 to 8.6); tt 16 and 31: 1.2 and 1.1 %; ss_cold 16: 4.8 % (was 2.6); ss_cold 31: the calibrated model decays at 13 mV; ff_hot 31: no calibration, the transistors' all-pass section lags less than the model with no conveyor lag at all |
+| 8 | Attempt 7 with a lead allowed in ddcc1 (negative TAUC) | ff_hot 31: 18.9 % slow; the other points as in attempt 7, so 4 of 12 within 3 % |
+
+The separate bias is the better account of the circuit (finding below), but it leaves fewer runs within the limit and one without a figure, so attempt 6 stays until the remaining difference is understood.
 
 ## 3 Findings
 
 The osc bench's deck measures the frequency before the loop has settled where its kick undershoots: at ss_cold, code 0 the envelope still grew by 6 % a cycle at the end of its run (1.052 MHz at 52 mV). Run on until it settled, the same corner gave 1.019 MHz at 59 mV. The model bench therefore kicks the macro to the model's amplitude and runs it until the envelope moves by less than 0.3 % a cycle.
 
-The transistor sections, driven apart from the loop with the mean and three harmonics of the loop's own waveforms, do not give the loop back exactly. At tt, code 16 their fundamentals compose to a loop gain of 0.990 at +0.4 degrees, where the loop itself has 1 at 0 degrees. At ss_cold, code 0 the all-pass section alone lags 4.1 degrees more than in the loop (a finer time step and enabled squarers changed that by less than 0.6 degree). A model calibrated on the sections alone inherits that difference, and at code 0 it is large enough to miss the row.
+The transistor sections, driven apart from the loop with the mean and three harmonics of the loop's own waveforms, do not give the loop back exactly. At tt, code 16 their fundamentals compose to a loop gain of 0.990 at +0.4 degrees, where the loop itself has 1 at 0 degrees. At ss_cold, code 0 the all-pass section alone lags 4.1 degrees more than in the loop (a finer time step and enabled squarers changed that by less than 0.6 degree). About half of that came from the bench: both sections shared one bias, whose lines then carried the ripple of ten conveyors' sinks, twice the macro's. With a bias for each section the lag fell to 2.2 degrees more than in the loop. A model calibrated on the sections alone inherits what remains, and at code 0 it is large enough to miss the row.
 
 ## 4 Status
 
