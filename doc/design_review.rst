@@ -36,7 +36,8 @@ built yet and the item stands in signoff/pending.
        spacings of 90 +/- 14 to 40 degrees.
      - serious
      - Integrator R made of two matched X terminals (ddcc4, ddcc5). Each
-       squarer switches at the mean of its own input.
+       squarer's duty loop moves its switching point until its output is high
+       for half the period, which removes the shift of the means.
      - osc spacing_deg and duty_pct at every code and corner, and
        spacing_mismatch (present)
    * - R2

@@ -90,9 +90,9 @@ One bench at one corner can be run while designing with `signoff sim signoff/gau
 
 ## CI time
 
-The clean-clone run of .ci/run of commit 24d72ff took 45.4 minutes on 8 cores (gauq 2507 s, allpass 153 s), on a machine running no other simulation. The budget is 30 minutes on 8 cores and 180 core-minutes; on 2 cores the run would take about 165 minutes, an estimate that was not run, which is past CI's 120-minute limit. This stays open.
+A clean clone of commit 986b70c was run with `.ci/run` on 8 cores on 2026-12-25, with an empty HOME and a PATH whose python3 is the system's Python 3.13 (the packages went into build/venv). It passed in 36.2 minutes and 181 core-minutes (user time): allpass 74 s (SIGNOFF PASS), gauq 2067 s (SIGNOFF OPEN), of which 1163 s were the rows and 904 s the planted faults. The budget is 30 minutes on 8 cores and 180 core-minutes, so the run is 6 minutes and about 1 core-minute over it. On 2 cores it would take about 95 minutes, an estimate that was not run.
 
-The gauq run holds 158 osc runs (32 codes at four corners and 30 mismatch samples), 8 startup runs, 3 spectrum runs, the conveyor, bias, Z mirror and squarer benches (30 samples each where a row is under mismatch) and the planted fault. In that run ngspice used 324 core-minutes: 219 in the osc runs, 52 in startup, 41 in the squarer bench (34 runs), 7 in spectrum and 6 in the rest (from the times of each run's files). The osc deck uses KLU and a step of 1/200 of the estimated period below 2.5 MHz, which took about a fifth off each low-code run of the earlier netlist (note "Whole-macro simulation"), but the duty-locked squarer's operating points, several of which fall through to the transient fallback, took that back.
+The slowest benches of that run, from the times of each run's files, were the osc runs (158 runs, 83 core-minutes), the model bench (12 runs, 31 core-minutes), startup (8 runs, 20 core-minutes) and the squarer bench (34 runs, 12 core-minutes). The planted model fault reruns the model bench at all twelve points with two cores, which is most of the 904 s of the faults. The logic testbench and reset test took 1.6 core-minutes and the flow 1.3.
 
 ## Layout
 
