@@ -196,14 +196,10 @@ meas tran tiu1 when eiu1=0.02 cross=last
 meas tran tvr1 when evr1=0.02 cross=last
 meas tran tiu2 when eiu2=0.02 cross=last
 meas tran tvr2 when evr2=0.02 cross=last
+* Each time is read from its own reference with its sign. The ramp case is
+* timed from VDD at 98 %, so a bias that settles on the ramp reads negative.
 let s1 = (max(tiu1, tvr1) - tev1)*1e6
 let s2 = (max(tiu2, tvr2) - tev2)*1e6
-if s1 < 0
-  let s1 = 0
-end
-if s2 < 0
-  let s2 = 0
-end
 if iu1f < 30n or vr1f < 0.15
   let s1 = 999
 end

@@ -1,6 +1,6 @@
 * GAUQ osc bench: frequency, quadrature, spacing, duty and power at one code
 * ----------------------------------------------------------------------------
-* osc.sp  Whole macro at one code, kicked near its final amplitude
+* osc.sp  Whole macro at one code, run from EN until settled
 * ----------------------------------------------------------------------------
 
 .include cells/gauq.spice
@@ -11,9 +11,10 @@
 * the run itself, so a corner or crossing of any speed gets its cycles.
 .param code    = 16
 .param fnom    = {1.4e6 + 0.214e6*code}
+.param ten     = 20n
+.param tkick   = {ten}
 .csparam fnom   = {fnom}
-.csparam tprobe = {3/(0.7*fnom)}
-.csparam tlong  = {40/(0.7*fnom)}
+.csparam ten    = {ten}
 .csparam vsupply = {vdd}
 
 .include benches/static_harness.inc
@@ -23,14 +24,6 @@ set num_threads=1
 * KLU in place of Sparse takes about 15 % off each run.
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10 klu
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
-
-* ---- Operating point --------------------------------------------------------
-* With no oscillation each squarer's duty loop holds its comparator and
-* inverters at mid-rail, a high-gain state where gmin and source stepping
-* fail at some cold codes (ss_cold, code 0). The transient operating point
-* that follows them then runs 4 us with steps of at most 0.5 ns. With a
-* supply ramp in it the run stopped later with "timestep too small".
-optran 1 1 1 0.5n 4u 0
 
 * ---- Time step --------------------------------------------------------------
 * 1/60 of the estimated period and at most 2 ns, because a latch flip of the
@@ -53,25 +46,66 @@ if tmax lt 1/(200*fstep)
   let tmax = 1/(200*fstep)
 end
 
-* ---- Probe and run length ---------------------------------------------------
-* Probe three periods of the slowest estimate, measure one period of I from
-* the rises after the kick (which ends at 78 ns), then run on for nine more.
-* The figures are taken over the last eight whole cycles. At the fast corners
-* the kick has not settled there yet (ff_hot, code 31 still grows by 3 % a
-* cycle), so a run cut to the cycles of the slowest corner moved the
-* frequency by up to 3.6 % and the run length is left as it is.
-stop when time > $&tprobe
-tran $&tmax $&tlong 0 $&tmax
-let imid = mean(v(xdut.i))
-meas tran tfirst when v(xdut.i)=imid rise=1 td=100n
-meas tran tsecond when v(xdut.i)=imid rise=2 td=100n
-let tend = tprobe + 9*(tsecond - tfirst)
-delete all
+* ---- Run until settled ------------------------------------------------------
+* The bias, amplitude, frequency and duty loops settle from EN at a pace that
+* differs by corner, code and sample. The run goes on in steps of two periods
+* until four periods of I near its end match four periods that start five and
+* a half periods earlier: envelope within 0.3 % a cycle, frequency within
+* 0.1 % and each squared duty within 0.3 %. The first check comes 0.5 us plus
+* eleven estimated periods after EN, and at most sixteen steps follow it, so a
+* loop that decays stops there and shows it. A check whose rises are not all
+* found counts as unsettled.
+let period = 1/(0.7*fstep)
+let tend = ten + 0.5u + 11*period
+let tlong = tend + 40*period
+let settled = 0
+let steps = 0
+let imid = 0
 stop when time > $&tend
-resume
+tran $&tmax $&tlong 0 $&tmax
+while steps lt 17
+  let tstart1 = tend - 11*period
+  let tstart2 = tend - 5.5*period
+  meas tran imid avg v(xdut.i) from=$&tstart1 to=$&tend
+  let ra1 = 0
+  let rb1 = 0
+  let ra2 = 0
+  let rb2 = 0
+  meas tran ra1 when v(xdut.i)=imid rise=1 td=$&tstart1
+  meas tran rb1 when v(xdut.i)=imid rise=5 td=$&tstart1
+  meas tran ra2 when v(xdut.i)=imid rise=1 td=$&tstart2
+  meas tran rb2 when v(xdut.i)=imid rise=5 td=$&tstart2
+  if ra1 gt 0 and rb1 gt ra1 and ra2 gt ra1 and rb2 gt ra2
+    meas tran high1 max v(xdut.i) from=$&ra1 to=$&rb1
+    meas tran low1 min v(xdut.i) from=$&ra1 to=$&rb1
+    meas tran high2 max v(xdut.i) from=$&ra2 to=$&rb2
+    meas tran low2 min v(xdut.i) from=$&ra2 to=$&rb2
+    meas tran duty01 avg v(ph0) from=$&ra1 to=$&rb1
+    meas tran duty02 avg v(ph0) from=$&ra2 to=$&rb2
+    meas tran duty901 avg v(ph90) from=$&ra1 to=$&rb1
+    meas tran duty902 avg v(ph90) from=$&ra2 to=$&rb2
+    let period = (rb2 - ra2)/4
+    let growth_pct = 100*((high2 - low2)/(high1 - low1) - 1)*period/(ra2 - ra1)
+    let freq_pct = 100*((rb1 - ra1)/(rb2 - ra2) - 1)
+    let duty0_pct = 100*(duty02 - duty01)/vsupply
+    let duty90_pct = 100*(duty902 - duty901)/vsupply
+    echo "settling check at $&tend s: envelope $&growth_pct, frequency $&freq_pct, duty $&duty0_pct and $&duty90_pct (%)"
+    if abs(growth_pct) lt 0.3 and abs(freq_pct) lt 0.1 and abs(duty0_pct) lt 0.3 and abs(duty90_pct) lt 0.3
+      let settled = 1
+      break
+    end
+  end
+  let tend = tend + 2*period
+  let steps = steps + 1
+  delete all
+  stop when time > $&tend
+  resume
+end
+echo "settle_steps = $&steps"
+echo "settled = $&settled"
 
-* ---- Power over the whole cycles after the probe ---------------------------
-meas tran isup_avg avg i(vsup) from=$&tprobe to=$&tend
+* ---- Power over the last six periods of I ----------------------------------
+meas tran isup_avg avg i(vsup) from=$&ra2 to=$&rb2
 let power_uw = -isup_avg*vsupply*1e6
 echo "power_uw = $&power_uw"
 set wr_singlescale

@@ -7,28 +7,26 @@
 
 * ---- Settings ---------------------------------------------------------------
 * fnom is a low estimate of the frequency at each code. The step follows it,
-* scaled by temperature, and the run length follows the period measured in
-* the run itself.
+* scaled by temperature. The run starts from EN as the osc bench does and
+* goes on until settled.
 .param code    = 16
 .param fnom    = {1.4e6 + 0.214e6*code}
+.param ten     = 20n
+.param tkick   = {ten}
 .csparam fnom   = {fnom}
-.csparam tprobe = {4.5/(0.7*fnom)}
-.csparam tlong  = {60/(0.7*fnom)}
+.csparam ten    = {ten}
+.csparam vsupply = {vdd}
 
 .include benches/static_harness.inc
 
 .control
 set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10
-* Transient operating point with a supply ramp if stepping fails, as in osc
-optran 1 1 1 0.5n 4u 0
-save v(xdut.i)
+save v(xdut.i) v(ph0) v(ph90)
 
-* Probe at least four cycles at the slowest corner, with half a period to
-* spare for the kick, measure the period of I from the rises after the kick
-* (which ends at 78 ns),
-* then run on for seventeen more. The step is held to 2 ns at the low codes,
-* where a latch flip inside a long step stopped the run.
+* ---- Time step ----------------------------------------------------------------
+* 1/100 of the estimated period, at most 2 ns, because a latch flip inside a
+* long step stopped the run at the low codes.
 let fstep = fnom
 if $temp lt 0
   let fstep = 0.75*fnom
@@ -40,12 +38,69 @@ let tmax = 1/(100*fstep)
 if tmax gt 2e-9
   let tmax = 2e-9
 end
-stop when time > $&tprobe
+
+* ---- Run until settled ------------------------------------------------------
+* The bias, amplitude, frequency and duty loops settle from EN at a pace that
+* differs by corner, code and sample. The run goes on in steps of two periods
+* until four periods of I near its end match four periods that start five and
+* a half periods earlier: envelope within 0.3 % a cycle, frequency within
+* 0.1 % and each squared duty within 0.3 %. The first check comes 0.5 us plus
+* eleven estimated periods after EN, and at most sixteen steps follow it, so a
+* loop that decays stops there and shows it. A check whose rises are not all
+* found counts as unsettled.
+let period = 1/(0.7*fstep)
+let tend = ten + 0.5u + 11*period
+let tlong = tend + 60*period
+let settled = 0
+let steps = 0
+let imid = 0
+stop when time > $&tend
 tran $&tmax $&tlong 0 $&tmax
-let imid = mean(v(xdut.i))
-meas tran tfirst when v(xdut.i)=imid rise=1 td=100n
-meas tran tthird when v(xdut.i)=imid rise=3 td=100n
-let tend = tprobe + 17*(tthird - tfirst)/2
+while steps lt 17
+  let tstart1 = tend - 11*period
+  let tstart2 = tend - 5.5*period
+  meas tran imid avg v(xdut.i) from=$&tstart1 to=$&tend
+  let ra1 = 0
+  let rb1 = 0
+  let ra2 = 0
+  let rb2 = 0
+  meas tran ra1 when v(xdut.i)=imid rise=1 td=$&tstart1
+  meas tran rb1 when v(xdut.i)=imid rise=5 td=$&tstart1
+  meas tran ra2 when v(xdut.i)=imid rise=1 td=$&tstart2
+  meas tran rb2 when v(xdut.i)=imid rise=5 td=$&tstart2
+  if ra1 gt 0 and rb1 gt ra1 and ra2 gt ra1 and rb2 gt ra2
+    meas tran high1 max v(xdut.i) from=$&ra1 to=$&rb1
+    meas tran low1 min v(xdut.i) from=$&ra1 to=$&rb1
+    meas tran high2 max v(xdut.i) from=$&ra2 to=$&rb2
+    meas tran low2 min v(xdut.i) from=$&ra2 to=$&rb2
+    meas tran duty01 avg v(ph0) from=$&ra1 to=$&rb1
+    meas tran duty02 avg v(ph0) from=$&ra2 to=$&rb2
+    meas tran duty901 avg v(ph90) from=$&ra1 to=$&rb1
+    meas tran duty902 avg v(ph90) from=$&ra2 to=$&rb2
+    let period = (rb2 - ra2)/4
+    let growth_pct = 100*((high2 - low2)/(high1 - low1) - 1)*period/(ra2 - ra1)
+    let freq_pct = 100*((rb1 - ra1)/(rb2 - ra2) - 1)
+    let duty0_pct = 100*(duty02 - duty01)/vsupply
+    let duty90_pct = 100*(duty902 - duty901)/vsupply
+    echo "settling check at $&tend s: envelope $&growth_pct, frequency $&freq_pct, duty $&duty0_pct and $&duty90_pct (%)"
+    if abs(growth_pct) lt 0.3 and abs(freq_pct) lt 0.1 and abs(duty0_pct) lt 0.3 and abs(duty90_pct) lt 0.3
+      let settled = 1
+      break
+    end
+  end
+  let tend = tend + 2*period
+  let steps = steps + 1
+  delete all
+  stop when time > $&tend
+  resume
+end
+echo "settle_steps = $&steps"
+echo "settled = $&settled"
+
+* ---- Record -------------------------------------------------------------------
+* Twelve more periods, so the last sixteen whole cycles lie after the settled
+* windows.
+let tend = tend + 12*period
 delete all
 stop when time > $&tend
 resume

@@ -1,6 +1,6 @@
 * GAUQ startup bench: squared phases valid after enable
 * ----------------------------------------------------------------------------
-* startup.sp  Supply ramp, then EN, then the first run of valid cycles
+* startup.sp  EN after the supply, then the first valid cycles
 * ----------------------------------------------------------------------------
 
 .include cells/gauq.spice
@@ -10,19 +10,20 @@
 .csparam fnom = {fnom}
 
 * ---- Supplies ---------------------------------------------------------------
-* VDD ramps in 0.5 us through 2 Ohm. EN follows 1 us after VDD is up.
-vsup    vsup   0      pwl(0 0 0.5u {vdd})
+* VDD is up at the operating point, through 2 Ohm, with EN low. EN rises at
+* 1 us.
+vsup    vsup   0      {vdd}
 rsup    vsup   vdd    2
 cdec    vdd    0      200p
-vio     vio    0      pwl(0 0 0.5u {vdd})
+vio     vio    0      {vdd}
 
 * ---- EN and CODE levels -----------------------------------------------------
-ven     enr    0      pwl(0 0 1.5u 0 1.52u {vdd})
-vc4     c4r    0      pwl(0 0 0.5u {vdd*(floor(code/16) - 2*floor(code/32))})
-vc3     c3r    0      pwl(0 0 0.5u {vdd*(floor(code/8)  - 2*floor(code/16))})
-vc2     c2r    0      pwl(0 0 0.5u {vdd*(floor(code/4)  - 2*floor(code/8))})
-vc1     c1r    0      pwl(0 0 0.5u {vdd*(floor(code/2)  - 2*floor(code/4))})
-vc0     c0r    0      pwl(0 0 0.5u {vdd*(code           - 2*floor(code/2))})
+ven     enr    0      pwl(0 0 1u 0 1.02u {vdd})
+vc4     c4r    0      {vdd*(floor(code/16) - 2*floor(code/32))}
+vc3     c3r    0      {vdd*(floor(code/8)  - 2*floor(code/16))}
+vc2     c2r    0      {vdd*(floor(code/4)  - 2*floor(code/8))}
+vc1     c1r    0      {vdd*(floor(code/2)  - 2*floor(code/4))}
+vc0     c0r    0      {vdd*(code           - 2*floor(code/2))}
 
 .include benches/macro_loads.inc
 
@@ -50,7 +51,7 @@ if tmax lt 1/(200*fstep)
 end
 
 * The run ends 20 us after EN, at the limit, so a later start gives no figure.
-tran $&tmax 21.5u 0 $&tmax uic
+tran $&tmax 21u 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(en) v(ph0) v(ph90) v(ph180) v(ph270)

@@ -10,7 +10,9 @@ cdec    vdd    0      200p
 vio     vio    0      {vdd}
 
 * ---- EN and CODE through standard cells --------------------------------------
-ven     enr    0      {vdd}
+* EN is low at the operating point and rises at ten. The deck sets ten and
+* tkick, the start of the kick once the bias has settled.
+ven     enr    0      pwl(0 0 {ten} 0 {ten + 2n} {vdd})
 xben    en     enr    vio    0      sg13g2_buf_1
 vc4     c4r    0      {vdd*(floor(code/16) - 2*floor(code/32))}
 vc3     c3r    0      {vdd*(floor(code/8)  - 2*floor(code/16))}
@@ -35,9 +37,9 @@ xw180   ph180  0      cparasitic c=20f
 xw270   ph270  0      cparasitic c=20f
 
 * ---- Operating point ------------------------------------------------------
-* The squarers need no initial state. With no oscillation each duty loop
-* holds its comparator balanced, so the operating point leaves every trim at
-* its own comparator's offset.
+* With EN low the bias, the conveyors and both squarers are off, and each duty
+* integrator holds no charge on either side, so its trim starts from zero. The
+* loops then acquire from EN as they do in the product.
 
 * ---- Kick -------------------------------------------------------------------
 * The final amplitude of I scales with kT/q and grows with the code: about
@@ -46,5 +48,5 @@ xw270   ph270  0      cparasitic c=20f
 * 39 fC at code 0 to 56 fC at code 31 (27 C), so I starts near its final
 * amplitude at every corner and code, and a loop that decays shows it in the
 * measured cycles rather than a kick that settles.
-vkick   kick   0      pulse(0 1 20n 2n 2n 56n 1)
+vkick   kick   0      pulse(0 1 {tkick} 2n 2n 56n 1)
 bkick   0      xdut.i i = {(0.7u + 0.3u*code/31)/300.15}*v(kick)*(temper + 273.15)

@@ -10,17 +10,18 @@
 * ---- Settings ---------------------------------------------------------------
 * As the osc bench: fnom is a low estimate of the frequency at each code.
 .param fnom    = {1.4e6 + 0.214e6*code}
+.param ten     = 20n
+.param tkick   = {ten}
 .csparam fnom   = {fnom}
-.csparam tprobe = {3/(0.7*fnom)}
-.csparam tlong  = {400/(0.7*fnom)}
+.csparam ten    = {ten}
+.csparam vsupply = {vdd}
 
 .include benches/static_harness.inc
 
 * ---- Kick to the model's amplitude ------------------------------------------
-* The harness kicks I to about the amplitude of the osc bench's estimate,
-* which undershoots at the cold corner (ss_cold, code 0 still grew by 6 % a
-* cycle after 12 cycles). A second source adds charge into I so that it
-* starts near the model's amplitude, taking 0.75 pF at I.
+* The harness kicks I at EN with about the amplitude of the osc bench's
+* estimate. A second source adds charge into I so that the kick matches the
+* model's amplitude, taking 0.75 pF at I.
 bkick2  0      xdut.i i = ({0.75p*kick_v/58n} - {(0.7u + 0.3u*code/31)/300.15}*(temper + 273.15))*v(kick)
 
 .control
@@ -28,11 +29,9 @@ set num_threads=1
 option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10 klu
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270)
 
-* ---- Operating point --------------------------------------------------------
-* The same transient fallback as the osc bench
-optran 1 1 1 0.5n 4u 0
-
-* ---- Time step --------------------------------------------------------------
+* ---- Time step and run -------------------------------------------------------
+* As the osc bench: EN low at the operating point, then a run from EN until
+* the envelope, frequency and duty loops settle.
 let fstep = fnom
 if $temp lt 0
   let fstep = 0.75*fnom
@@ -48,39 +47,53 @@ if tmax lt 1/(200*fstep)
   let tmax = 1/(200*fstep)
 end
 
-* ---- Probe the period -------------------------------------------------------
-stop when time > $&tprobe
-tran $&tmax $&tlong 0 $&tmax
-let imid = mean(v(xdut.i))
-meas tran tfirst when v(xdut.i)=imid rise=1 td=100n
-meas tran tsecond when v(xdut.i)=imid rise=2 td=100n
-let period = tsecond - tfirst
-
-* ---- Run in steps of four periods until the envelope settles -----------------
-* Each step compares the swing of I over its last eight periods with the
-* eight before. At most six steps are run after the first sixteen periods.
-let tend = tprobe + 16*period
+let period = 1/(0.7*fstep)
+let tend = ten + 0.5u + 11*period
+let tlong = tend + 40*period
 let settled = 0
 let steps = 0
-while steps lt 7
+let imid = 0
+stop when time > $&tend
+tran $&tmax $&tlong 0 $&tmax
+while steps lt 17
+  let tstart1 = tend - 11*period
+  let tstart2 = tend - 5.5*period
+  meas tran imid avg v(xdut.i) from=$&tstart1 to=$&tend
+  let ra1 = 0
+  let rb1 = 0
+  let ra2 = 0
+  let rb2 = 0
+  meas tran ra1 when v(xdut.i)=imid rise=1 td=$&tstart1
+  meas tran rb1 when v(xdut.i)=imid rise=5 td=$&tstart1
+  meas tran ra2 when v(xdut.i)=imid rise=1 td=$&tstart2
+  meas tran rb2 when v(xdut.i)=imid rise=5 td=$&tstart2
+  if ra1 gt 0 and rb1 gt ra1 and ra2 gt ra1 and rb2 gt ra2
+    meas tran high1 max v(xdut.i) from=$&ra1 to=$&rb1
+    meas tran low1 min v(xdut.i) from=$&ra1 to=$&rb1
+    meas tran high2 max v(xdut.i) from=$&ra2 to=$&rb2
+    meas tran low2 min v(xdut.i) from=$&ra2 to=$&rb2
+    meas tran duty01 avg v(ph0) from=$&ra1 to=$&rb1
+    meas tran duty02 avg v(ph0) from=$&ra2 to=$&rb2
+    meas tran duty901 avg v(ph90) from=$&ra1 to=$&rb1
+    meas tran duty902 avg v(ph90) from=$&ra2 to=$&rb2
+    let period = (rb2 - ra2)/4
+    let growth_pct = 100*((high2 - low2)/(high1 - low1) - 1)*period/(ra2 - ra1)
+    let freq_pct = 100*((rb1 - ra1)/(rb2 - ra2) - 1)
+    let duty0_pct = 100*(duty02 - duty01)/vsupply
+    let duty90_pct = 100*(duty902 - duty901)/vsupply
+    echo "settling check at $&tend s: envelope $&growth_pct, frequency $&freq_pct, duty $&duty0_pct and $&duty90_pct (%)"
+    if abs(growth_pct) lt 0.3 and abs(freq_pct) lt 0.1 and abs(duty0_pct) lt 0.3 and abs(duty90_pct) lt 0.3
+      let settled = 1
+      break
+    end
+  end
+  let tend = tend + 2*period
+  let steps = steps + 1
   delete all
   stop when time > $&tend
   resume
-  let t1 = tend - 16*period
-  let t2 = tend - 8*period
-  meas tran high1 max v(xdut.i) from=$&t1 to=$&t2
-  meas tran low1 min v(xdut.i) from=$&t1 to=$&t2
-  meas tran high2 max v(xdut.i) from=$&t2 to=$&tend
-  meas tran low2 min v(xdut.i) from=$&t2 to=$&tend
-  let growth_pct = 12.5*((high2 - low2)/(high1 - low1) - 1)
-  if abs(growth_pct) lt 0.3
-    let settled = 1
-    break
-  end
-  let tend = tend + 4*period
-  let steps = steps + 1
 end
-echo "settle_growth_pct = $&growth_pct"
+echo "settle_steps = $&steps"
 echo "settled = $&settled"
 
 set wr_singlescale
