@@ -12,7 +12,10 @@ and the test or run that covers it. A second review of the plan added the
 cases of the test logic (T1, T2), and the first circuit added R12 and R13. The
 first circuit was then reviewed against its netlists, its sign-off run and
 runs of its benches at the crossings of the specified ranges, which added R14
-to R24. The run of `make crossings` on the drawn section added R25.
+to R24. The run of `make crossings` on the drawn section added R25. The
+circuit after the corners work was reviewed against a clean-clone sign-off
+run, its mismatch samples read one by one and runs at crossings and changes
+of state outside CI, which added R26 to R31.
 
 2 Findings
 ==========
@@ -263,6 +266,75 @@ built yet and the item stands in signoff/pending.
      - osc at ff_wcs_hot, codes 16 and 31, with the slice (single runs
        through benches/crossings.toml, +0.09 and +0.52 %/cycle); the whole
        of `make crossings` has not been rerun
+   * - R26
+     - The Z mirrors spread rho (sigma of alpha_z 6.3 % at code 0 and 3.4 %
+       at code 31). At tt, code 16 the 30 samples spread I over 57 to 143 mV
+       and the frequency over 3.78 to 5.80 MHz, and the analog quadrature
+       error reaches 32.6 degrees in one sample and 7 to 10 degrees in three
+       more, so the spacing misses follow.
+     - serious
+     - sigma(alpha_z) at most 1.2 % a conveyor with the mirror gates
+       buffered off D and the remaining pole cancelled by a zero that tracks
+       the code; rho at 3.3 sigma low at least 1 + 0.56 (nominal rho - 1).
+       Nine attempts are in the note "Z Mirror Matching and Pole". A buffered
+       pair reached 1.48 % and 0.85 % but the macro stopped oscillating with
+       it, and a floor near 1.2 % at code 0 comes from the X junction's
+       current split between two conveyors.
+     - zmirror_matching at 0.012, amplitude_mismatch, quadrature_mismatch
+       and loop_growth_mismatch in every sample (present, the first three
+       unmet and in signoff/pending)
+   * - R27
+     - The duty loops cannot see a shift of both edges of one channel. Q's
+       edges lag by 3.5 to 4.4 degrees, and the two squarers' delays differ
+       by up to 4.4 ns under mismatch.
+     - serious
+     - Quadrature servo on XOR(PH0, PH90), its correction split between
+       both squarers, and a faster squarer (R30).
+     - spacing, spacing_mismatch, and the squarer bench with Q lagging by
+       0, 5 and 10 degrees (to come)
+   * - R28
+     - A servo pump that follows the code has the same gain a cycle at every
+       frequency, so it cannot both settle at 1 MHz and keep its margin at
+       10.9 MHz. The duty loops' ripple moves both edges of a channel by
+       about 7 degrees at 1 MHz.
+     - serious
+     - The servo's pump runs from a fixed bias line (crossover near 100 kHz,
+       ripple pole near 0.5 MHz). The duty loops' edge bias at the lowest
+       frequency is counted as a channel delay.
+     - servo phase margin and settling at the lowest and highest running
+       frequency of each corner (to come)
+   * - R29
+     - The spacing budget did not add up: a trip error moves a spacing by
+       sqrt(2) delta/A in sigma, and a lossy servo integrator holds a
+       standing XOR error near 0.5 %.
+     - moderate
+     - Residual trip error at most 0.9 % of the amplitude, servo integrator
+       leak at most 0.5 %, one table of every spacing term in the notes.
+     - the spacing budget table with spacing_mismatch (to come)
+   * - R30
+     - The squarer load's cross-coupled ratio of 0.75 reaches a loop gain
+       of 1 at 2.7 sigma, and a load near latching slows one edge, the heavy
+       tail of the I-to-Q skew.
+     - serious
+     - Cross-coupled ratio about 0.55 a side, so the loop gain stays at or
+       below 0.8 at 3.3 sigma, and a mean delay of at most 5 ns.
+     - the squarer bench printing the load's loop gain in every sample
+       (to come)
+   * - R31
+     - The duty loops rest at mid-rail at DC, a high-gain state. 6 of 128
+       osc runs, 4 of 30 samples and one startup run found no operating
+       point even with a transient fallback, and ss at 1.32 V and -40 C,
+       code 31 failed too.
+     - serious
+     - Every bench finds its operating point with EN low, where the bias,
+       the conveyors and both squarers are off and each duty integrator
+       holds no charge, then raises EN. osc, spectrum and the model's
+       transistor run go on from EN until the envelope, frequency and
+       duties settle, at most a fixed number of steps. The transient
+       fallback is removed.
+     - every osc, spectrum and startup run at every code, corner and sample
+       (present); ss at 1.32 V and -40 C, code 31, osc single run, 6.84 MHz
+       and 0.33 degree
    * - T1
      - A repeated production test can return the previous result: with PH0
        stopped, stale counts and check flags survive a new test_en pulse.

@@ -19,11 +19,19 @@ The zmirror bench drives one conveyor as ddcc5 of the integrator and divides its
 
 ## 2 Attempts
 
+Attempts 4 to 9 were single `signoff sim` runs of the zmirror, ddcc_loop, ddcc_dc and osc benches on conveyor netlists that were not kept, so those netlists are not in the repository.
+
 | Attempt | Change | Figures |
 |---|---|---|
 | 1 | 3u/0.3u pair (first cut) | σ(αz) 6.3 % and 3.4 % at tt, codes 0 and 31 (30 samples), phase -0.6 and -2.9 degrees at codes 0 and 31 |
 | 2 | 3u/2u pair, about seven times the area | phase -5.6 degrees at code 0 (1.7 MHz) and -15.7 degrees at code 31 (9.6 MHz), tt |
 | 3 | 5u/3u pair driven by an NMOS follower (4u/0.3u) biased at four times the tuning current by sink slices on TB and T0 to T4 | αz 0.86 and 0.90, phase -2.4 and -8.2 degrees at codes 0 and 31, tt; -2.0 to -9.3 degrees over the four corners |
+| 4 | NMOS follower from D on the pair's gates, sink slices at four units a tuning unit; pairs from 1.5u/10u to 20u/2u with followers from 1u/4u to 8u/2u (zmirror and a DC copy of it, tt and ss_cold) | A weak-inversion pair has a Vsg near 0.4 V, below the follower's Vgs of 0.35 to 0.87 V with body effect, so the diode falls into triode (Vds - Vdsat -31 to -413 mV): αz 0.64 to 0.94, phase -4 to -28 degrees. A pair strong enough to keep the diode saturated has gm/I of only 2.3 to 7 at code 31. D then swings three to six times more, the X follower's drain conductance raises Rx, and the estimated running frequency at tt, code 31 falls from 10.45 MHz to 5.9 to 8.4 MHz. The D loop peaks by 2 to 31 |
+| 5 | Unity-gain buffer from D to the pair's common gate DG (NMOS pair 4u/1u into a PMOS mirror 2u/0.5u, tail slices at four units a tuning unit), pair 20u/2u, 40 µm² a device | σ(αz) 1.70 % at code 0 and 0.90 % at code 31 (zmirror, tt, 30 samples); phase -0.60 and -2.75 degrees, running frequency as the first cut; the D loop peaks by 4.6 to 10 |
+| 6 | As 5, pair 12u/6u | gm/I 8.7 at code 31, so the estimated running frequency at code 31 falls to 9.77 MHz at tt and 7.03 MHz at ss_cold (first cut 10.45 and 7.54 MHz), which tune_high at ss_cold cannot take. Not kept |
+| 7 | As 6, with 300, 600 or 1000 fF from D to DG to damp the D loop | the peaking rises to 3.5 to 32 and the phase at code 31 reaches -26 to -106 degrees. Not kept |
+| 8 | As 5, pair 30u/3u, 90 µm² a device | σ(αz) 1.48 % at code 0 and 0.85 % at code 31 (zmirror, tt, 30 samples). Phase over the four corners -0.92 to -1.21 degrees at code 0, -1.82 to -2.60 at code 16 and -2.68 to -4.19 at code 31 (first cut -0.48 to -0.70 and -2.51 to -3.15). D stays 368 mV above X at ss_cold and 295 mV at ss_hot, code 31, and power at tt, code 16 rises from 266 to 317 µW. ddcc_loop reads -286 and -289 degrees at ss_hot and ff_hot, code 31, and osc on the section's schematic gave no valid cycle at codes 0, 16 and 31 at any corner (tt, code 0: 1.60 MHz at 3.2 mV; tt, code 31: no operating point), because the D loop, which peaks by 2.2 to 4.2 in zmirror, is not damped inside the macro. Not kept |
+| 9 | As 8, pair 60u/6u, 360 µm² a device; the same pair behind an ideal buffer | σ(αz) 1.30 % and 1.2 to 1.3 % at code 0 (zmirror, tt, 30 samples): a floor outside the pair, section 4 |
 
 A σ of 2 % at code 0 needs about 6 µm² per device at a W/L that still leaves D 0.1 V above X at code 31. The gate and switch capacitance on D then puts the mirror's pole near 17 MHz at code 0 and 34 MHz at code 31 (attempt 2). The lag does not stay constant over the code, because the switches' fixed capacitance on D does not scale with the current, so neither a fixed lead zero nor one that scales with the current cancels it. By a hand estimate, mirror slices at one current density give a pole that stays fixed near 25 MHz at typical and near 14 MHz at ss_cold, where the running frequency reaches 6.2 MHz at code 31.
 
@@ -32,3 +40,9 @@ A σ of 2 % at code 0 needs about 6 µm² per device at a W/L that still leaves 
 For a mirror device pair, σ(αz) falls as (gm/I)/sqrt(WL), while the pole gm/C falls as WL grows. At a fixed σ the pole is then proportional to the current through the pair divided by gm/I. With the 0.1 µA tuning unit and σ ≤ 2 % at code 0, the pole stays below about 25 MHz at typical for any size of plain PMOS mirror, and the D headroom at code 31 keeps gm/I above about 8 per volt.
 
 A buffered mirror takes the pair's gate capacitance off D. An NMOS follower from D drives the common gate of xzd and xzm, so the pair can be sized for matching alone (about 15 µm² per device in weak inversion). D then carries only the switches and follower drains (about 25 fF), and its loop closes at gm(xzd)/C_D, near 95 MHz at code 0. The follower's own pole on the pair's gates (about 120 fF) must stay above that at every code, so its bias has to scale with the code as well, for example sink slices on the T lines at four times the tuning current (about 50 µW more at typical, code 16). Both poles then scale with the code, which leaves a lag of a few degrees that is constant in angle. Attempt 3 tried this arrangement with one set of sizes. Its lag came out larger than that of the first-cut pair and still grew with the code, so the follower and the D node need a closer study. The arrangement changes the conveyor's Z output, so it needs the same review as any other change of the architecture. The first-cut pair is kept until then.
+
+## 4 A floor outside the mirror
+
+The zmirror bench divides the Z current by the current in the conveyor's X terminal. Part of that current is the signal lost in the conveyor's own X sinks, gds(sink) times the swing of X, and X is held by the load conveyor's follower, so the reading carries a term gds(X sinks)/gm(load follower). A copy of the bench that printed this term on its own (tt, code 0, 30 samples, the pair of attempt 8) gave 1.27 to 6.77 % with σ 1.40 %, where the pair's own gain ratio had σ 0.73 %. The term spreads with the DC split of the junction current between the two conveyors: the follower under test carries 0.10 to 1.10 µA at code 0 instead of 0.6 µA, because the two conveyors' offsets differ (the 0.9u/0.15u base follower alone has a threshold σ of 10.6 mV). With a perfect pair the statistic still stays near 1.2 to 1.3 % at code 0, so the row's 1.2 % needs the X junction's current split, or the X sinks' output conductance, brought down as well.
+
+The same split moves the loop itself. Two weak-inversion followers in series that share 1.2 µA have Rx2 + Rx3 proportional to 1/I_a + 1/I_b, which at a 0.10 to 1.10 µA split is about three times its value at an even split (a hand estimate). The spread of the running frequency (3.78 to 5.80 MHz) and of the amplitude (57 to 143 mV) over the 30 samples at tt, code 16 is therefore likely to come from the follower offsets as much as from αz. No run has yet separated the two. Matching the X followers and their replicas needs several times their present gate area, which loads G and moves the conveyor's phase margin. The first-cut pair is kept in the conveyor until that change is made together with the mirror.

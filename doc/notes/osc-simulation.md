@@ -10,7 +10,7 @@ The squarers also set the run time of the osc bench. Without them the transient 
 
 ## Run length
 
-The first osc deck timed its run from a frequency estimate keyed on the supply alone. At ss, 1.32 V and -40 C that estimate was 35 % high, the run held 7 whole cycles and gave no figure. osc and spectrum now probe the first periods of the slowest estimate (three for osc, four and a half for spectrum), measure the period of I in the run itself, and run on for 9 (osc) or 17 (spectrum) measured periods. The figures are taken over the last 8 (osc) or 16 (spectrum) whole cycles, so the kick has settled at every corner. The time step is 1/60 (osc) or 1/100 (spectrum) of the estimated period at the corner's temperature, at most 2 ns. The osc step was coarsened and its run shortened because the extracted all-pass section made each run 2 to 3 times slower; the effect of that change on the figures was not compared. At tt, code 16 a step of 1/150 gave the same figures within 0.01 degree of quadrature and 0.2 degree of spacing, and took 70 s against 59 s (two single runs on a shared machine).
+This section and the next describe the bench before it started from EN (section "Operating Point with EN Low"). The first osc deck timed its run from a frequency estimate keyed on the supply alone. At ss, 1.32 V and -40 C that estimate was 35 % high, the run held 7 whole cycles and gave no figure. osc and spectrum now probe the first periods of the slowest estimate (three for osc, four and a half for spectrum), measure the period of I in the run itself, and run on for 9 (osc) or 17 (spectrum) measured periods. The figures are taken over the last 8 (osc) or 16 (spectrum) whole cycles, so the kick has settled at every corner. The time step is 1/60 (osc) or 1/100 (spectrum) of the estimated period at the corner's temperature, at most 2 ns. The osc step was coarsened and its run shortened because the extracted all-pass section made each run 2 to 3 times slower; the effect of that change on the figures was not compared. At tt, code 16 a step of 1/150 gave the same figures within 0.01 degree of quadrature and 0.2 degree of spacing, and took 70 s against 59 s (two single runs on a shared machine).
 
 ## Kick
 
@@ -79,3 +79,26 @@ The table below compares single runs of the old and the new deck, started in pai
 | ss_cold | 0 | 174 | 99 | 11263 to 5046 | the same (none valid) | within 0.41 degree |
 
 The ss_cold run also had KLU. The oscillation builds up from numerical noise, so its phase against EN moved by 15 ns (tt) and 35 ns (ss_cold), while the spacings did not. KLU was tried on startup at ff_hot, code 31 and dropped: it took 477 s against 493 s with 17224 against 17245 time points, and it changed which 2 of the 227 cycles were valid, because the phase positions there scatter by about 2 degrees from cycle to cycle at 40 steps a period. At code 31 the time points are set by the squarer edges (9945 of 17245 steps are shorter than the cap), so the deck cannot cut that run without a looser truncation error. With the code-0 ratios (0.57 to 0.76) applied to the CI times, startup is estimated at about 48 core-minutes, against 54.
+
+## Operating point with EN low
+
+The duty loops rest at mid-rail at DC, a high-gain state, and in the CI run of commit ea9d150 6 of 128 osc runs, 4 of 30 mismatch samples and the startup run at ss_cold, code 31 gave no figure even with the transient fallback. ss at 1.32 V and -40 C, code 31 failed as well. Every macro bench (osc, spectrum, startup, the model's transistor run, recover_code and recover_en) now finds its operating point with VDD up and EN low. The bias, the conveyors and both squarers are then off, and each duty integrator holds no charge on either side (da and db at about 6 µV at tt), so every trim starts from zero. EN rises 20 ns into the run (1 µs in startup), and the loops acquire as they do in the product. The transient fallback (`optran`) and `uic` are gone from these decks. recover_vdd still starts with every node at 0 V, because its supply ramp is the case under test.
+
+The loop now starts by itself while the bias comes up, about 0.5 µs after EN, and its amplitude overshoots before the bias has settled (tt, code 16: 132 mV at 0.8 µs, 95.5 mV settled). A kick 1.6 µs after EN, as the fixed kick had been placed before, met the running loop at a random phase and halved its amplitude, and the run then measured a loop still settling (valid_cycles 7, frequency 0.4 % high). The kick is therefore given at EN, and the run goes on until it has settled. Every two periods the deck compares four periods of I near its end with four periods that start five and a half periods earlier, and it stops once the envelope changes by less than 0.3 % a cycle, the frequency by less than 0.1 % and each squared duty by less than 0.3 %. The first check comes 0.5 µs plus eleven estimated periods after EN, and at most sixteen steps follow it, so a loop that decays stops there and shows it. A first cut with a duty limit of 0.1 % never settled at ff_hot, code 31, where the duty differs from window to window by up to 0.36 % in a loop that has settled. Without the kick the frequencies were the same within 0.04 % at tt, code 16, ss_cold, codes 0 and 31, and ss_hot, code 8.
+
+Single runs (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code=N`, one core each, four at a time) gave the figures below. The times are wall seconds of the whole command.
+
+| Corner | Code | Before (MHz) | Run from EN (MHz) | Quadrature (deg) | Growth (%/cycle) | Time (s) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 5.023 | 5.021 | 0.13 | -0.009 | 42 |
+| ss_cold | 0 | 1.052 (transient operating point) | 1.017 | 0.28 | -0.015 | 49 |
+| ss_cold | 31 | 6.099, -1.02 %/cycle | 6.129 | 0.01 | -0.074 | 59 |
+| ff_hot | 31 | | 10.916 | 1.60 | -0.019 | 34 |
+| ss_cold | 4, 11, 15, 23, 29 | no operating point | 1.596 to 5.576 | 0.14 to 0.36 | -0.049 to -0.003 | 55 for five on five cores |
+| tt | 28 | no operating point | 7.648 | 0.44 | -0.009 | 38 for two on two cores |
+| ss, 1.32 V, -40 C | 31 | no operating point | 6.836 | 0.33 | -0.044 | 50 |
+
+The 30 mismatch samples at tt, code 16 all settled (2 to 7 steps) and all gave figures, in 173 s on 8 cores. At ff_hot every code gave figures (155 s on 8 cores): quadrature 0.16 to 1.60 degrees, spacings 86.9 to 95.4 degrees with 7 of 128 outside 85 to 95 at codes 0 to 10 as before, and 11 or more valid cycles at code 16, where the kicked run had found one. ss_cold, code 0 now settles at 1.017 MHz, close to the 1.019 MHz that the model note found with a longer run, where the transient operating point had measured 1.052 MHz in a loop still growing by 6 % a cycle.
+
+A run costs more than before, because the bias start and the settling are simulated: 42 s against 25 s at tt, code 16, and 34 s against about 52 s at ff_hot, code 31. A larger time step does not help, because the 2 ns cap holds the step at every code below about 8 MHz. The startup bench at ss_cold, code 31 now runs to its end and gives 3.3 µs. At ff_hot, code 0 it never becomes valid, because a spacing sits near 95 degrees as in the spacing row.
+
