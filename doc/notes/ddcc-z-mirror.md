@@ -46,3 +46,20 @@ A buffered mirror takes the pair's gate capacitance off D. An NMOS follower from
 The zmirror bench divides the Z current by the current in the conveyor's X terminal. Part of that current is the signal lost in the conveyor's own X sinks, gds(sink) times the swing of X, and X is held by the load conveyor's follower, so the reading carries a term gds(X sinks)/gm(load follower). A copy of the bench that printed this term on its own (tt, code 0, 30 samples, the pair of attempt 8) gave 1.27 to 6.77 % with σ 1.40 %, where the pair's own gain ratio had σ 0.73 %. The term spreads with the DC split of the junction current between the two conveyors: the follower under test carries 0.10 to 1.10 µA at code 0 instead of 0.6 µA, because the two conveyors' offsets differ (the 0.9u/0.15u base follower alone has a threshold σ of 10.6 mV). With a perfect pair the statistic still stays near 1.2 to 1.3 % at code 0, so the row's 1.2 % needs the X junction's current split, or the X sinks' output conductance, brought down as well.
 
 The same split moves the loop itself. Two weak-inversion followers in series that share 1.2 µA have Rx2 + Rx3 proportional to 1/I_a + 1/I_b, which at a 0.10 to 1.10 µA split is about three times its value at an even split (a hand estimate). The spread of the running frequency (3.78 to 5.80 MHz) and of the amplitude (57 to 143 mV) over the 30 samples at tt, code 16 is therefore likely to come from the follower offsets as much as from αz. No run has yet separated the two. Matching the X followers and their replicas needs several times their present gate area, which loads G and moves the conveyor's phase margin. The first-cut pair is kept in the conveyor until that change is made together with the mirror.
+
+## 5 Pole of the first-cut pair
+
+The first-cut pair stays in the conveyor, so its pole is the one the loop carries. The table below gives its lag at the running frequency that the bench estimates, from single nominal runs of the zmirror bench at codes 0, 16 and 31 (`signoff sim signoff/gauq.toml zmirror --samples 0 --at code=0,16,31`, conveyor of commit 40b9db1).
+
+| Corner | Code 0 | Code 16 | Code 31 | Delay at code 31 |
+|---|---|---|---|---|
+| tt | -0.57 deg at 1.75 MHz | -1.70 deg at 6.29 MHz | -2.87 deg at 10.45 MHz | 0.76 ns |
+| ss_cold | -0.48 deg at 1.26 MHz | -1.47 deg at 4.53 MHz | -2.51 deg at 7.54 MHz | 0.93 ns |
+| ff_hot | -0.70 deg at 2.65 MHz | -1.92 deg at 8.50 MHz | -3.15 deg at 13.85 MHz | 0.63 ns |
+| ss_hot | -0.59 deg at 1.92 MHz | -1.73 deg at 6.76 MHz | -2.84 deg at 11.13 MHz | 0.71 ns |
+
+The lag grows in proportion to the frequency, so the small pair behaves as a delay of 0.6 to 1.1 ns at every code (0.90 ns at tt, code 0, and 1.06 ns at ss_cold, code 0). A fixed lead cancels a fixed delay, and the integrator's lead zero (R_z C2 = 1.2 ns) takes this delay together with ddcc4's lag. The quadrature row, which holds the sum, gave 0.01 to 1.60 degrees in the runs from EN listed in the note "Whole-Macro Simulation", section "Operating Point with EN Low"), within the plan's 2 degrees. A zero that tracks the code is needed only for a large pair whose pole scales with the current, as in attempts 2 and 3.
+
+## 6 What a buffered pair would cost
+
+A hand estimate, not simulated, sizes the buffer that attempts 5 to 8 lacked. With the pair's gates buffered, the D node closes a loop at gm(xzd)/C_D, and the buffer, which drives the pair's gates (about 0.5 pF for 90 µm² devices), must be at least twice as fast for 60 degrees of margin. Capacitance added on D can hold that loop near 20 times the running frequency, where its lag is about 3 degrees. The buffer's transconductance is then about 2π · 40 f · 0.5 pF, or 1.4 mS at 11 MHz, about 50 µA of weak-inversion tail current in each of five conveyors at code 31 and 30 µA at code 16. At tt, code 16 that is about 180 µW more than the 256 µW of the first cut, within the plan's 450 µW. The tail has to follow the code, the D node's added capacitance has to scale with it too, and the pair's layout has to be redrawn in the all-pass section, so this was left for a change of its own.
