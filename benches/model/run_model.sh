@@ -44,7 +44,10 @@ run_spice() {
     echo "run_model.sh: ngspice failed on $deck, see $work/$log" >&2
     exit 1
   fi
-  if grep -qiE '^error|timestep too small|simulation\(s\) aborted' "$work/$log"; then
+  # A settling check of the transistor run may find too few rises of I and
+  # go on to the next one, so its measures are allowed to fail.
+  if grep -iE '^error|timestep too small|simulation\(s\) aborted' "$work/$log" \
+      | grep -qvE '^Error: measure +(ra1|rb1|ra2|rb2) '; then
     echo "run_model.sh: $deck stopped with an error, see $work/$log" >&2
     exit 1
   fi

@@ -102,3 +102,15 @@ The 30 mismatch samples at tt, code 16 all settled (2 to 7 steps) and all gave f
 
 A run costs more than before, because the bias start and the settling are simulated: 42 s against 25 s at tt, code 16, and 34 s against about 52 s at ff_hot, code 31. A larger time step does not help, because the 2 ns cap holds the step at every code below about 8 MHz. The startup bench at ss_cold, code 31 now runs to its end and gives 3.3 µs. At ff_hot, code 0 it never becomes valid, because a spacing sits near 95 degrees as in the spacing row.
 
+
+### Attempts at a cheaper run
+
+Three changes were tried on the run from EN to win back its cost, each with single runs at tt, ss_cold, ss_hot and ff_hot, four to eight at a time on 8 cores, against the deck above. The times are wall seconds of single-threaded runs.
+
+| Change | Time | Figures | Kept |
+|---|---|---|---|
+| No 2 ns cap on the step (1/60 of the estimated period) | tt, code 16: 43 s against 41 s, with a CI run sharing the machine | frequency 0.12 % lower at tt, code 16 | no: the step is set by the squarers' edges more than by the cap |
+| Checks on three-period windows 3.8 periods apart, first check eight periods after the bias | 0 to 26 % less at seven points (tt, code 16: 36 s against 41 s) | the record ends sooner, so the trailing run of valid cycles at code 16 fell from 11 to 13 to 8 to 10 (ss_hot, code 16: 8, at the limit of function_corners) | no |
+| KLU in the startup and squarer decks | startup at tt, code 0: 63 s against 65 s | startup 4.18956 against 4.18968 us | no |
+
+The cost of the run from EN therefore stands. The bias start and the amplitude's approach to its final value take about fifteen cycles at tt, code 16, and the two windows compared at each check add about six more.
