@@ -276,10 +276,12 @@ built yet and the item stands in signoff/pending.
      - sigma(alpha_z) at most 1.2 % a conveyor with the mirror gates
        buffered off D and the remaining pole cancelled by a zero that tracks
        the code; rho at 3.3 sigma low at least 1 + 0.56 (nominal rho - 1).
-       Nine attempts are in the note "Z Mirror Matching and Pole". A buffered
-       pair reached 1.48 % and 0.85 % but the macro stopped oscillating with
-       it, and a floor near 1.2 % at code 0 comes from the X junction's
-       current split between two conveyors.
+       Ten attempts are in the note "Z Mirror Matching and Pole". Buffered
+       pairs matched to 0.6 to 1.3 % at code 0, but their D loop rang or
+       lagged by 6 to 48 degrees, because a pair matched to 1 % at the
+       tuning current has a transit frequency of only 4 to 11 times the
+       running frequency. The zmirror bench now nulls the Z current at DC,
+       as the loop's capacitor nodes do.
      - zmirror_matching at 0.012, amplitude_mismatch, quadrature_mismatch
        and loop_growth_mismatch in every sample (present, the first three
        unmet and in signoff/pending)
