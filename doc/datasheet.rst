@@ -208,13 +208,19 @@ loads, in ngspice. The model's figures come from Icarus. The test logic's
 timing comes from the kit's stock OpenROAD flow at its slow and fast Liberty
 corners.
 
-The figures of this section come from two whole sign-off runs made on commit
-3efe68e on 2026-12-25 with the release bars applied:
-`signoff run signoff/gauq.toml --release -j 8` and
-`signoff run signoff/allpass.toml --release -j 8`. The circuits, benches,
-model and logic of the present commit are the same as in those runs. The
-first ended SIGNOFF FAIL, because the release bars fail every open item of
-signoff/pending, and the second SIGNOFF PASS.
+The figures of this section come from the clean-clone CI run of commit
+7766ce0 on 2026-12-25 (`.ci/run` on 8 cores, which runs
+`signoff run signoff/gauq.toml -j 8` and `signoff run signoff/allpass.toml -j 8`).
+The first ended SIGNOFF OPEN, because every item that failed stands in
+signoff/pending, and the second SIGNOFF PASS. Every macro bench finds its
+operating point with VDD up and EN low and then raises EN, so the bias, the
+loop and the duty loops start as they do in the product. osc and spectrum run
+on until the envelope, frequency and duties have settled.
+
+Both configurations were also run with the release bars on commit 3efe68e
+(`signoff run signoff/gauq.toml --release -j 8` and the same for
+signoff/allpass.toml). The gauq run ended SIGNOFF FAIL, because the release
+bars fail every open item of signoff/pending, and the allpass run SIGNOFF PASS.
 
 5.2 Results
 -----------
@@ -222,11 +228,12 @@ signoff/pending, and the second SIGNOFF PASS.
 .. include:: results.rst
 
 The codes cover 3 to 6 MHz at every corner: the lowest code gives 2.55 MHz at
-ff_hot and the top code 6.10 MHz at ss_cold (osc bench). Six osc runs (ss_cold codes 4,
-11, 15, 23 and 29, tt code 28) and four of the 30 mismatch samples found no
-operating point, so quadrature, spacing and spacing_mismatch have no verdict
-there. Supply power at tt, code 16 is 256 uW against 600 uW. No jitter figure
-is given: no .noise estimate of it has been made.
+ff_hot and the top code 6.13 MHz at ss_cold (osc bench). Every osc run, every
+mismatch sample and seven of the eight startup runs gave their figures. The
+startup run at ff_hot, code 0 never becomes valid, because one spacing stays
+near 95 degrees there, as in the spacing row. Supply power at tt, code 16 is
+256 uW against 600 uW. No jitter figure is given: no .noise estimate of it has
+been made.
 
 5.3 Plots
 ---------
@@ -240,7 +247,7 @@ drawn section (doc/plots/make_layout_png.py).
 
 .. figure:: plots/waveforms_tt_code16.png
 
-   I, Q and the four phases at tt, code 16
+   I, Q and the four phases at tt, code 16, over the last 700 ns of the osc run
 
 .. figure:: plots/startup_tt_code0.png
 
@@ -350,8 +357,8 @@ of the whole macro at the same code.
    * - Transient of one squarer on a sine about VREF
      - squarer_delay.sp
      - SQ_DELAY
-   * - The whole macro kicked to the model's amplitude and run until its
-       envelope moves by less than 0.3 % a cycle
+   * - The whole macro from EN low, kicked at EN with the model's amplitude
+       and run until its envelope, frequency and duties settle, as in osc
      - osc_settled.sp
      - The transistors' frequency and amplitude
 
@@ -359,7 +366,8 @@ of the whole macro at the same code.
 -------------
 
 The table below gives the model bench of the gauq run of section 5.1. The locked
-row model_agreement holds the frequency error to 3 %.
+row model_agreement holds the frequency error to 3 %. The transistor run starts
+from EN low, as osc does.
 
 .. list-table::
    :header-rows: 1
@@ -372,9 +380,9 @@ row model_agreement holds the frequency error to 3 %.
      - Amplitude error (%)
    * - tt
      - 0
-     - 1.533, 80.8
+     - 1.532, 80.8
      - 1.429, 96.6
-     - 6.75
+     - 6.74
      - 19.5
    * - tt
      - 16
@@ -384,28 +392,28 @@ row model_agreement holds the frequency error to 3 %.
      - 8.6
    * - tt
      - 31
-     - 8.473, 80.8
+     - 8.476, 80.8
      - 8.341, 89.8
-     - 1.56
+     - 1.59
      - 11.0
    * - ss_cold
      - 0
-     - 1.019, 59.3
+     - 1.017, 59.5
      - 0.932, 74.5
-     - 8.57
-     - 25.5
+     - 8.35
+     - 25.2
    * - ss_cold
      - 16
-     - 3.504, 60.2
+     - 3.497, 60.4
      - 3.414, 66.3
-     - 2.58
-     - 10.0
+     - 2.39
+     - 9.7
    * - ss_cold
      - 31
-     - 6.147, 41.6
+     - 6.129, 42.2
      - 5.816, 55.9
-     - 5.39
-     - 34.2
+     - 5.10
+     - 32.3
    * - ff_hot
      - 0
      - 2.548, 104.1
@@ -414,31 +422,31 @@ row model_agreement holds the frequency error to 3 %.
      - 13.7
    * - ff_hot
      - 16
-     - 6.911, 138.7
+     - 6.912, 138.7
      - 6.771, 152.5
-     - 2.02
+     - 2.03
      - 9.9
    * - ff_hot
      - 31
-     - 10.913, 139.3
+     - 10.915, 139.4
      - 11.396, 138.9
-     - 4.43
+     - 4.41
      - 0.3
    * - ss_hot
      - 0
-     - 1.842, 89.2
+     - 1.841, 89.2
      - 1.729, 107.1
-     - 6.11
+     - 6.09
      - 20.0
    * - ss_hot
      - 16
-     - 5.604, 119.0
+     - 5.600, 119.2
      - 5.452, 130.8
-     - 2.71
-     - 9.9
+     - 2.64
+     - 9.8
    * - ss_hot
      - 31
-     - 8.831, 124.1
+     - 8.831, 124.2
      - 8.737, 135.0
      - 1.06
      - 8.8
@@ -600,11 +608,12 @@ gauq run of section 5.1 gave the figures below.
 The benches and rows are listed in signoff/gauq.toml and signoff/allpass.toml,
 and everything that is not met stands in signoff/pending. The drawn all-pass
 section passes its own sign-off (DRC, LVS, extraction, allpass_top and
-allpass_supply). Not met in the gauq run of section 5.1: the model's agreement at
-code 0 and at the top code at ss_cold and ff_hot, six osc runs, four mismatch
-samples and two startup runs without an operating point, the spacing under
-mismatch, function_corners at ff_hot, the squarer's delay, settling and skew,
-the Z mirror matching, the conveyor's saturation margins at ss_hot, the
-amplitude windows, the harmonics at ff_hot and the envelope growth at ss_cold,
-code 31. The crossings and recovery runs have not been repeated with the
-present circuit.
+allpass_supply). Not met in the gauq run of section 5.1: the model's agreement
+at code 0 and at the top code at ss_cold and ff_hot, the spacing at ff_hot,
+codes 1 to 10, and the startup run at ff_hot, code 0 that follows from it, the
+loop under mismatch (amplitude, quadrature error and spacing in some of the 30
+samples), the Z mirror matching, the squarer's delay, settling and skew, the
+conveyor's saturation margins at ss_hot, the amplitude windows and the
+harmonics at ff_hot. The Z mirror note gives ten attempts at the matching and
+the limit that a matched pair meets at the tuning current. The crossings and
+recovery runs have not been repeated with the present circuit.

@@ -59,9 +59,10 @@ def plot_frequency(table):
 
 
 def plot_waveforms():
+    # the last 700 ns of the run, after it has settled from EN
     data = np.loadtxt(SPEC / "osc/tt_code_16/osc.dat", skiprows=1)
-    time = (data[:, 0] - data[0, 0]) * 1e9
-    keep = time < 700
+    time = (data[:, 0] - data[-1, 0]) * 1e9 + 700
+    keep = time >= 0
     figure, (analog, digital) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     analog.plot(time[keep], data[keep, 1], label="I")
     analog.plot(time[keep], data[keep, 2], label="Q")

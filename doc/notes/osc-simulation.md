@@ -109,8 +109,8 @@ Three changes were tried on the run from EN to win back its cost, each with sing
 
 | Change | Time | Figures | Kept |
 |---|---|---|---|
-| No 2 ns cap on the step (1/60 of the estimated period) | tt, code 16: 43 s against 41 s, with a CI run sharing the machine | frequency 0.12 % lower at tt, code 16 | no: the step is set by the squarers' edges more than by the cap |
+| No 2 ns cap on the step (1/60 of the estimated period) | tt, code 16: 28.0 s against 35.7 s of ngspice analysis time, the two decks run side by side on an idle machine; 2695 time points and 13877 iterations against 3676 and 16074 | frequency 0.12 % lower, spacings within 0.36 degree, quadrature 0.10 against 0.13 degree (tt, code 16) | not yet: found after the CI run of commit 7766ce0 and not run at the other corners; a first timing taken beside a CI run had shown no gain |
 | Checks on three-period windows 3.8 periods apart, first check eight periods after the bias | 0 to 26 % less at seven points (tt, code 16: 36 s against 41 s) | the record ends sooner, so the trailing run of valid cycles at code 16 fell from 11 to 13 to 8 to 10 (ss_hot, code 16: 8, at the limit of function_corners) | no |
 | KLU in the startup and squarer decks | startup at tt, code 0: 63 s against 65 s | startup 4.18956 against 4.18968 us | no |
 
-The cost of the run from EN therefore stands. The bias start and the amplitude's approach to its final value take about fifteen cycles at tt, code 16, and the two windows compared at each check add about six more.
+The cost of the run from EN stands in that CI run. Lifting the 2 ns cap is the one change that saved time without moving a figure by more than 0.12 % at tt, code 16. The cap was set for a latching squarer that is no longer in the macro, and the change needs a run at every corner before it is made. The bias start and the amplitude's approach to its final value take about fifteen cycles at tt, code 16, and the two windows compared at each check add about six more.
