@@ -38,6 +38,6 @@ The transistor sections, driven apart from the loop with the mean and three harm
 
 model_agreement stays in signoff/pending with its figures. The planted fault (Q's wire load typed as 150 fF) moves the transistors' frequency by 9.3 % at tt, code 16, which the block runs cannot see, and fails the row there.
 
-## Transistor run from EN
+## 5 Transistor run from EN
 
-The transistor run of the model bench now starts from an operating point with EN low and runs until its envelope, frequency and duties settle, as osc does (review finding R31). The CI run of commit 7766ce0 gave the same six misses as before (4.58 to 8.35 % at code 0, 5.10 % at ss_cold, code 31 and 4.41 % at ff_hot, code 31) and 1.06 to 2.64 % at the other six points. The transistors' frequency at ss_cold, code 0 is now 1.017 MHz from a settled run, so the unsettled reading of the earlier osc deck is no longer part of the miss there.
+The transistor run of the model bench now starts from an operating point with EN low and runs until its envelope, frequency and duties settle, as osc does (review finding R31). The CI run of commit 7766ce0 gave the same six misses as before (4.58 to 8.35 % at code 0, 5.10 % at ss_cold, code 31 and 4.41 % at ff_hot, code 31) and 1.06 to 2.64 % at the other six points. The transistors' frequency at ss_cold, code 0 is 1.017 MHz, against 1.019 MHz from the earlier kicked run, so the miss there does not come from how the transistor run starts.
