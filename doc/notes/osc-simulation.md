@@ -109,8 +109,8 @@ Three changes were tried on the run from EN to win back its cost, each with sing
 
 | Change | Time | Figures | Kept |
 |---|---|---|---|
-| No 2 ns cap on the step (1/60 of the estimated period) | tt, code 16: 28.0 s against 35.7 s of ngspice analysis time, the two decks run side by side on an idle machine; 2695 time points and 13877 iterations against 3676 and 16074 | frequency 0.12 % lower, spacings within 0.36 degree, quadrature 0.10 against 0.13 degree (tt, code 16) | not yet: found after the CI run of commit 7766ce0 and not run at the other corners; a first timing taken beside a CI run had shown no gain |
+| No 2 ns cap on the step (1/60 of the estimated period) | tt, code 16: 28.0 s against 35.7 s of ngspice analysis time, the two decks side by side on an idle machine. Over eight more points run in pairs: 9 to 12 % fewer transient iterations at ss_cold, code 31, tt, code 31 and ss_hot, code 16, 33 % at ss_hot, code 0, none at ff_hot, code 31 | frequency within 0.22 %, spacings within 0.6 degree. At code 0 the run stopped with "timestep too small" at node vdd at ss_cold, tt and ff_hot (tt at 7.0 us), where the step would be 1/60 of a long period | no: the cap, or a tighter step at the low codes, is still needed there; found after the CI run of commit 7766ce0 |
 | Checks on three-period windows 3.8 periods apart, first check eight periods after the bias | 0 to 26 % less at seven points (tt, code 16: 36 s against 41 s) | the record ends sooner, so the trailing run of valid cycles at code 16 fell from 11 to 13 to 8 to 10 (ss_hot, code 16: 8, at the limit of function_corners) | no |
 | KLU in the startup and squarer decks | startup at tt, code 0: 63 s against 65 s | startup 4.18956 against 4.18968 us | no |
 
-The cost of the run from EN stands in that CI run. Lifting the 2 ns cap is the one change that saved time without moving a figure by more than 0.12 % at tt, code 16. The cap was set for a latching squarer that is no longer in the macro, and the change needs a run at every corner before it is made. The bias start and the amplitude's approach to its final value take about fifteen cycles at tt, code 16, and the two windows compared at each check add about six more.
+The cost of the run from EN stands in that CI run. Lifting the 2 ns cap above about 3 MHz would save about a tenth of the osc runs there, but at code 0 the run still stops with "timestep too small" without it, so the squarers' edges still need a short step at the low codes. The bias start and the amplitude's approach to its final value take about fifteen cycles at tt, code 16, and the two windows compared at each check add about six more.
