@@ -98,9 +98,9 @@ Single runs (`signoff sim signoff/gauq.toml osc --corner C --samples 0 --at code
 | tt | 28 | no operating point | 7.648 | 0.44 | -0.009 | 38 for two on two cores |
 | ss, 1.32 V, -40 C | 31 | no operating point | 6.836 | 0.33 | -0.044 | 50 |
 
-The 30 mismatch samples at tt, code 16 all settled (2 to 7 steps) and all gave figures, in 173 s on 8 cores. At ff_hot every code gave figures (155 s on 8 cores): quadrature 0.16 to 1.60 degrees, spacings 86.9 to 95.4 degrees with 7 of 128 outside 85 to 95 at codes 0 to 10 as before, and 11 or more valid cycles at code 16, where the kicked run had found one. ss_cold, code 0 now settles at 1.017 MHz, close to the 1.019 MHz that the model note found with a longer run, where the transient operating point had measured 1.052 MHz in a loop still growing by 6 % a cycle.
+The 30 mismatch samples at tt, code 16 all settled (2 to 7 steps) and all gave figures, in 173 s on 8 cores. At ff_hot every code gave figures (155 s on 8 cores): quadrature 0.16 to 1.60 degrees, spacings 86.9 to 95.4 degrees with 7 of 128 outside 85 to 95 at codes 1 to 10, as before, and 11 or more valid cycles at code 16, where the kicked run had found one. ss_cold, code 0 now settles at 1.017 MHz, close to the 1.019 MHz that the model note found with a longer run, where the transient operating point had measured 1.052 MHz in a loop still growing by 6 % a cycle.
 
-A run costs more than before, because the bias start and the settling are simulated: 42 s against 25 s at tt, code 16, and 34 s against about 52 s at ff_hot, code 31. A larger time step does not help, because the 2 ns cap holds the step at every code below about 8 MHz. The startup bench at ss_cold, code 31 now runs to its end and gives 3.3 µs. At ff_hot, code 0 it never becomes valid, because a spacing sits near 95 degrees as in the spacing row.
+A run costs more than before, because the bias start and the settling are simulated: 42 s against 25 s at tt, code 16, and 34 s against about 52 s at ff_hot, code 31. The 2 ns cap holds the step at every code below about 8 MHz. Lifting it is among the attempts below. The startup bench at ss_cold, code 31 now runs to its end and gives 3.3 µs. At ff_hot, code 0 it never becomes valid, because a spacing sits near 95 degrees as in the spacing row.
 
 
 ### Attempts at a cheaper run
@@ -113,4 +113,4 @@ Three changes were tried on the run from EN to win back its cost, each with sing
 | Checks on three-period windows 3.8 periods apart, first check eight periods after the bias | 0 to 26 % less at seven points (tt, code 16: 36 s against 41 s) | the record ends sooner, so the trailing run of valid cycles at code 16 fell from 11 to 13 to 8 to 10 (ss_hot, code 16: 8, at the limit of function_corners) | no |
 | KLU in the startup and squarer decks | startup at tt, code 0: 63 s against 65 s | startup 4.18956 against 4.18968 us | no |
 
-The cost of the run from EN stands in that CI run. Lifting the 2 ns cap above about 3 MHz would save about a tenth of the osc runs there, but at code 0 the run still stops with "timestep too small" without it, so the squarers' edges still need a short step at the low codes. The bias start and the amplitude's approach to its final value take about fifteen cycles at tt, code 16, and the two windows compared at each check add about six more.
+The cost of the run from EN stands in that CI run. Lifting the 2 ns cap above code 0 would save about a tenth of the run time there, but at code 0 the run still stops with "timestep too small" without it, so the squarers' edges still need a short step at the low codes. The bias start and the amplitude's approach to its final value take about fifteen cycles at tt, code 16, and the two windows compared at each check add about six more.
