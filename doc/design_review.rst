@@ -335,8 +335,11 @@ built yet and the item stands in signoff/pending.
        duties settle, at most a fixed number of steps. The transient
        fallback is removed.
      - every osc, spectrum and startup run at every code, corner and sample
-       (present); ss at 1.32 V and -40 C, code 31, osc single run, 6.84 MHz
-       and 0.33 degree
+       (present). In the CI run of commit 7766ce0 every osc and spectrum run
+       and seven of the eight startup runs gave their figures; the startup
+       run at ff_hot, code 0 never becomes valid, because a spacing sits near
+       95 degrees there. ss at 1.32 V and -40 C, code 31: osc single run,
+       6.84 MHz and 0.33 degree
    * - T1
      - A repeated production test can return the previous result: with PH0
        stopped, stale counts and check flags survive a new test_en pulse.
