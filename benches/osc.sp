@@ -26,11 +26,11 @@ option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10 klu
 save v(xdut.i) v(xdut.q) v(ph0) v(ph90) v(ph180) v(ph270) i(vsup)
 
 * ---- Time step --------------------------------------------------------------
-* 1/60 of the estimated period and at most 2 ns, because a latch flip of the
-* earlier squarer inside a long step stopped the run with "timestep too small". Below 2.5 MHz the
-* 2 ns cap gave up to 480 steps a period, so there the step is 1/200 of the
-* estimated period. That is at least 130 steps of the real period, and it
-* moved the spacings at code 0 by less than 0.3 degree.
+* 1/60 of the estimated period and at most 2 ns, because a squarer edge inside
+* a longer step stops the run with "timestep too small" at code 0. Below
+* 2.5 MHz the 2 ns cap gave up to 480 steps a period, so there the step is
+* 1/200 of the estimated period. That is at least 130 steps of the real
+* period, and it moved the spacings at code 0 by less than 0.3 degree.
 let fstep = fnom
 if $temp lt 0
   let fstep = 0.75*fnom
@@ -104,7 +104,7 @@ end
 echo "settle_steps = $&steps"
 echo "settled = $&settled"
 
-* ---- Power over the last six periods of I ----------------------------------
+* ---- Power over the last four periods of I ---------------------------------
 meas tran isup_avg avg i(vsup) from=$&ra2 to=$&rb2
 let power_uw = -isup_avg*vsupply*1e6
 echo "power_uw = $&power_uw"

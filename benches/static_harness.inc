@@ -42,11 +42,10 @@ xw270   ph270  0      cparasitic c=20f
 * loops then acquire from EN as they do in the product.
 
 * ---- Kick -------------------------------------------------------------------
-* The final amplitude of I scales with kT/q and grows with the code: about
-* 41 mV peak at ss, -40 C, code 0, and 77 mV at tt, code 16. The charge into
-* C2 therefore follows absolute temperature and rises with the code, from
-* 39 fC at code 0 to 56 fC at code 31 (27 C), so I starts near its final
-* amplitude at every corner and code, and a loop that decays shows it in the
-* measured cycles rather than a kick that settles.
+* A charge into C2 at EN gives the loop a defined start. It follows absolute
+* temperature and rises with the code, from 39 fC at code 0 to 56 fC at
+* code 31 (27 C), as the final amplitude of I does. The loop also starts by
+* itself while the bias comes up, and the decks run on until it has settled,
+* so the kick does not set the measured amplitude.
 vkick   kick   0      pulse(0 1 {tkick} 2n 2n 56n 1)
 bkick   0      xdut.i i = {(0.7u + 0.3u*code/31)/300.15}*v(kick)*(temper + 273.15)
