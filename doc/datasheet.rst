@@ -204,9 +204,15 @@ that Q's odd harmonics and smaller slope give Q's edges.
 The all-pass section is simulated from Magic's extraction of its drawn layout,
 with its identical parallel units merged by m (`make extract`). Every other
 block is simulated from its schematic, with junction areas and estimated wire
-loads, in ngspice. The model's figures come from Icarus. The test logic's
-timing comes from the kit's stock OpenROAD flow at its slow and fast Liberty
-corners.
+loads, in ngspice. The integrator's conveyors (ddcc4 and ddcc5) carry the
+schematic's estimate of 2 to 3 fF on each inner node (G, YF, D, NA and NB), so
+the figures hold only for an integrator drawn within that estimate. The drawn
+conveyor cell of the all-pass section carries 31 to 64 fF on the same nodes
+(design note "All-pass section: macro frequency with the extracted section",
+section 2). With that cell as ddcc4 and ddcc5, the quadrature row and
+tune_high (the top code at ss_cold) fail, a case that no bench of the project
+runs. The model's figures come from Icarus. The test logic's timing comes from
+the kit's stock OpenROAD flow at its slow and fast Liberty corners.
 
 The figures of this section come from the clean-clone CI run of commit
 7766ce0 on 2026-12-25 (`.ci/run` on 8 cores, which runs
@@ -234,6 +240,10 @@ startup run at ff_hot, code 0 never becomes valid, because one spacing stays
 near 95 degrees there, as in the spacing row. Supply power at tt, code 16 is
 256 uW against 600 uW. No jitter figure is given: no .noise estimate of it has
 been made.
+
+ddcc_stability is measured on the schematic conveyor (ddcc_loop bench). The
+extracted wiring of the drawn conveyor cell lowers the replica loop's phase
+margin below 60 degrees at ss_cold and at tt, code 31.
 
 5.3 Plots
 ---------

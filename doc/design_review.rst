@@ -340,6 +340,13 @@ built yet and the item stands in signoff/pending.
        run at ff_hot, code 0 never becomes valid, because a spacing sits near
        95 degrees there. ss at 1.32 V and -40 C, code 31: osc single run,
        6.84 MHz and 0.33 degree
+   * - R32
+     - Figures assume ddcc4 and ddcc5 with the schematic's inner wiring.
+       With the drawn cell there, quadrature and tune_high fail.
+     - moderate
+     - Datasheet and README state this and that ddcc_stability is
+       schematic only.
+     - datasheet sections 5.1 and 5.2, no bench
    * - T1
      - A repeated production test can return the previous result: with PH0
        stopped, stale counts and check flags survive a new test_en pulse.
