@@ -94,6 +94,8 @@ A clean clone of commit 7766ce0 was run with `.ci/run` on 8 cores on 2026-12-25,
 
 The slowest benches of that run, from the times of each run's files, were the osc runs (158 runs, 112 core-minutes), the model bench (12 runs, 28 core-minutes), startup (8 runs, 23 core-minutes) and the squarer bench (34 runs, 12 core-minutes). The planted model fault reruns the model bench at all twelve points with two cores, which is most of the 843 s of the faults. The logic testbench and reset test took 1.6 core-minutes and the flow 1.4. Against the CI run of commit 986b70c (181 core-minutes, 36.2 minutes), osc rose from 83 to 112 core-minutes and startup from 20 to 23, because every run now simulates the bias start and the loop settling from EN, where it had started from an operating point with EN high (review finding R31). Three attempts at a cheaper osc run are recorded in the design note on whole-macro simulation.
 
+A clean clone of commit 3fa781c, which changed only documents, was run the same way on 2026-12-25. It passed in 50.3 minutes and 284 core-minutes (allpass 85 s, SIGNOFF PASS, and gauq 2887 s, SIGNOFF OPEN, of which 1872 s were the rows and 1015 s the planted faults), with the same worst figures in its summary as the run of 7766ce0. Its run files were not kept, so the time of each bench in it is not known, and two runs do not show whether the difference comes from the machine's load.
+
 ## Layout
 
 | Path | Contents |
