@@ -210,9 +210,10 @@ the figures hold only for an integrator drawn within that estimate. The drawn
 conveyor cell of the all-pass section carries 31 to 64 fF on the same nodes
 (design note "All-pass section: macro frequency with the extracted section",
 section 2). With that cell as ddcc4 and ddcc5, the quadrature row and
-tune_high (the top code at ss_cold) fail, a case that no bench of the project
-runs. The model's figures come from Icarus. The test logic's timing comes from
-the kit's stock OpenROAD flow at its slow and fast Liberty corners.
+tune_high (the top code at ss_cold) fail in whole-macro runs made outside the
+project's benches, which simulate the integrator from the schematic only. The
+model's figures come from Icarus. The test logic's timing comes from the kit's
+stock OpenROAD flow at its slow and fast Liberty corners.
 
 The figures of this section come from the clean-clone CI run of commit
 7766ce0 on 2026-12-25 (`.ci/run` on 8 cores, which runs
@@ -241,9 +242,10 @@ near 95 degrees there, as in the spacing row. Supply power at tt, code 16 is
 256 uW against 600 uW. No jitter figure is given: no .noise estimate of it has
 been made.
 
-ddcc_stability is measured on the schematic conveyor (ddcc_loop bench). The
-extracted wiring of the drawn conveyor cell lowers the replica loop's phase
-margin below 60 degrees at ss_cold and at tt, code 31.
+ddcc_stability is measured on the schematic conveyor (ddcc_loop bench). In
+replica-loop runs made outside the project's benches, the extracted wiring of
+the drawn conveyor cell lowers the phase margin below 60 degrees at ss_cold
+and at tt, code 31.
 
 5.3 Plots
 ---------

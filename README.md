@@ -25,7 +25,7 @@ The design is described in the datasheet, GAUQ Quadrature Clock Macro. The findi
 
 ## Results
 
-The all-pass section is simulated from Magic's extraction of its drawn layout, with its parallel units merged by m (`make extract`); every other block is simulated from its schematic (transistors with junction areas and estimated wire loads). The integrator's conveyors (ddcc4 and ddcc5) carry the schematic's estimate of 2 to 3 fF on each inner node (G, YF, D, NA and NB), so the figures hold only for an integrator drawn within that estimate. The all-pass section's drawn conveyor cell carries 31 to 64 fF on the same nodes (design note "All-pass section: macro frequency with the extracted section", section 2), and with it as ddcc4 and ddcc5 the quadrature row and tune_high (the top code at ss_cold) fail, a case that no bench of the project runs. The model runs in Icarus, and the test logic's timing comes from the kit's stock OpenROAD flow.
+The all-pass section is simulated from Magic's extraction of its drawn layout, with its parallel units merged by m (`make extract`); every other block is simulated from its schematic (transistors with junction areas and estimated wire loads). The integrator's conveyors (ddcc4 and ddcc5) carry the schematic's estimate of 2 to 3 fF on each inner node (G, YF, D, NA and NB), so the figures hold only for an integrator drawn within that estimate. The all-pass section's drawn conveyor cell carries 31 to 64 fF on the same nodes (design note "All-pass section: macro frequency with the extracted section", section 2), and with it as ddcc4 and ddcc5 the quadrature row and tune_high (the top code at ss_cold) fail in whole-macro runs made outside the project's benches, which simulate the integrator from the schematic only. The model runs in Icarus, and the test logic's timing comes from the kit's stock OpenROAD flow.
 
 The table below follows section 5 of the datasheet, GAUQ Quadrature Clock Macro. It gives the worst value of each locked row over the corners (tt, ss_cold, ff_hot, ss_hot) and codes it covers, from the clean-clone CI run of commit 7766ce0 on 2026-12-25 (`.ci/run` on 8 cores: gauq SIGNOFF OPEN, allpass SIGNOFF PASS). Every macro bench there finds its operating point with EN low and starts the loop from EN, and osc runs on until the envelope, frequency and duties have settled.
 
@@ -43,7 +43,7 @@ The table below follows section 5 of the datasheet, GAUQ Quadrature Clock Macro.
 | power, code 16 | at most 600 uW | 256 uW | tt | met |
 | model_agreement, codes 0, 16, 31 | at most 3 % | 8.35 % (6 of 12 outside) | ss_cold, code 0 | missed at code 0 and at the top code at ss_cold and ff_hot |
 | duty (stretch), every code | 48 to 52 % | 48.8 % | ff_hot | met |
-| ddcc_stability, codes 0 and 31, schematic conveyor | at least 60 deg | 65.8 deg | ff_hot, code 0 | met (the drawn conveyor's extracted wiring lowers it below 60 deg at ss_cold and at tt, code 31) |
+| ddcc_stability, codes 0 and 31, schematic conveyor | at least 60 deg | 65.8 deg | ff_hot, code 0 | met (in runs outside the project's benches, the drawn conveyor's extracted wiring lowers it below 60 deg at ss_cold and at tt, code 31) |
 | bias_startup | at most 5 us | 1.36 us after EN | ss_cold | met (the supply-ramp case settles 1.2 to 4.3 us before VDD reaches 98 %) |
 | logic_bench | 0 failed checks | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
